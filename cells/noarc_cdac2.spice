@@ -1,0 +1,213 @@
+* noarc second-stage capacitor DAC
+
+* one side of one bit: LO to VREFN, HI to VREFP, else VCM
+.subckt noarc_cdac2_side BOT LO HI VREFP VREFN VCM VDDA VSSA units=1
+.param wn = {max(0.42, 0.1*units)}
+.param wp = {max(0.42, 0.2*units)}
+
+* VCM select is NOR(LO, HI)
+XL1 NA LO VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL2 SELM HI NA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XL3 SELM LO VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL4 SELM HI VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL5 SELMB SELM VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XL6 SELMB SELM VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL7 HIB HI VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XL8 HIB HI VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reference switches
+XRN BOT LO VREFN VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XRP BOT HIB VREFP VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XCN BOT SELM VCM VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XCP BOT SELMB VCM VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends noarc_cdac2_side
+
+.subckt noarc_cdac2 INP INN SAMP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 HUP HDN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TOPP TOPN VREFP VREFN VCM VDDA VSSA
+
+* sampling gates, CMOS for a 0.5 V to 1.3 V output swing
+XSI SAMPB SAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSJ SAMPB SAMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSNP TOPP SAMP INP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPP TOPP SAMPB INP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNN TOPN SAMP INN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPN TOPN SAMPB INN VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit switches; UP lowers TOPP - TOPN
+XP4 B4P UP4 DN4 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=16
+XN4 B4N DN4 UP4 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=16
+XP3 B3P UP3 DN3 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=8
+XN3 B3N DN3 UP3 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=8
+XP2 B2P UP2 DN2 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=4
+XN2 B2N DN2 UP2 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=4
+XP1 B1P UP1 DN1 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=2
+XN1 B1N DN1 UP1 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=2
+XP0 B0P UP0 DN0 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=1
+XN0 B0N DN0 UP0 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=1
+
+* half step on the P-side terminating unit only
+XPT BTP HUP HDN VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=1
+
+* binary units, 1.2 um x 1.2 um
+XC4P0 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P1 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P2 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P3 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P4 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P5 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P6 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P7 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P8 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P9 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P10 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P11 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P12 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P13 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P14 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4P15 TOPP B4P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P0 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P1 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P2 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P3 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P4 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P5 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P6 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3P7 TOPP B3P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2P0 TOPP B2P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2P1 TOPP B2P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2P2 TOPP B2P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2P3 TOPP B2P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC1P0 TOPP B1P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC1P1 TOPP B1P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC0P0 TOPP B0P sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCTP0 TOPP BTP sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N0 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N1 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N2 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N3 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N4 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N5 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N6 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N7 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N8 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N9 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N10 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N11 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N12 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N13 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N14 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC4N15 TOPN B4N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N0 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N1 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N2 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N3 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N4 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N5 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N6 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC3N7 TOPN B3N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2N0 TOPN B2N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2N1 TOPN B2N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2N2 TOPN B2N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC2N3 TOPN B2N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC1N0 TOPN B1N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC1N1 TOPN B1N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XC0N0 TOPN B0N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCTN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+
+* attenuation units to VCM, with the parasitics they set C_T to 48 units at trim code 0
+XCAP0 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP1 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP2 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP3 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP4 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP5 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP6 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP7 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN1 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN2 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN3 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN4 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN5 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN6 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN7 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+
+* trim array, 1.35 units each (1.4 um x 1.4 um), 2^k of them for TRIMk
+XT0P0 TOPP T0P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT1P0 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT1P1 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2P0 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2P1 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2P2 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2P3 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P0 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P1 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P2 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P3 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P4 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P5 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P6 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3P7 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P0 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P1 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P2 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P3 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P4 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P5 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P6 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P7 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P8 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P9 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P10 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P11 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P12 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P13 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P14 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4P15 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT0N0 TOPN T0N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT1N0 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT1N1 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2N0 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2N1 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2N2 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT2N3 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N0 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N1 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N2 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N3 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N4 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N5 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N6 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT3N7 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N0 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N1 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N2 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N3 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N4 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N5 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N6 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N7 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N8 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N9 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N10 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N11 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N12 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N13 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N14 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XT4N15 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+
+* trim switches; an open switch leaves its bottom plates floating
+XTS0P T0P TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTS1P T1P TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTS2P T2P TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTS3P T3P TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS4P T4P TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS0N T0N TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTS1N T1N TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTS2N T2N TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTS3N T3N TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS4N T4N TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads: top plate routing to comparator 2
+CWTP TOPP VSSA 6f
+CWTN TOPN VSSA 6f
+.ends noarc_cdac2

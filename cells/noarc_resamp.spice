@@ -1,0 +1,62 @@
+* noarc residue amplifier
+
+.subckt noarc_resamp INP INN OUTP OUTN RST CMFB VCM VBN PD VDDA VSSA
+
+* switch drives
+XRI RSTB RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRJ RSTB RST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCI CMFBB CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCJ CMFBB CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* input pair, two units a side
+* lvt at L 0.25, 4.75 um units: gm/ID 13, 10.7 uA/um, 90 uA a side, Cgg 16 fF a side
+XPA OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
+XPB OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
+XNA OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
+XNB OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
+
+* tail, gate on the common-mode node
+* gm/ID 13 (L 0.5, 4.7 uA/um) at 180 uA
+XT TAIL CTRL VSSA VSSA sky130_fd_pr__nfet_01v8 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
+
+* loads, 9.9 kohm: I*R = VDDA - VCM sets the gain at gm/ID x 0.9 V
+XLP VDDA OUTP VSSA sky130_fd_pr__res_high_po w=0.69 l=20
+XLN VDDA OUTN VSSA sky130_fd_pr__res_high_po w=0.69 l=20
+
+* estimated wire loads: outputs run past the loads, reset switch and CMFB network (about 3 fF)
+XWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+XWN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+
+* output reset
+* Both halves are weak at 0.9 V on a 1.71 V supply (ss, -20 C: 34 kohm um lvt, 71 kohm um p),
+* so they are sized for 3.4 kohm there and 0.5 kohm at typical.
+XSN OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSP OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* common-mode sense capacitors
+XCCP OUTP CTRL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCCN OUTN CTRL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
+* refresh capacitors, at VCM and VBN while CMFB is low
+XCSP SOP SCP sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCSN SON SCN sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XFOPN SOP CMFB OUTP VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFOPP SOP CMFBB OUTP VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFONN SON CMFB OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFONP SON CMFBB OUTN VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFMPN SOP CMFBB VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFMPP SOP CMFB VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFMNN SON CMFBB VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFMNP SON CMFB VCM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFCP SCP CMFB CTRL VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFCN SCN CMFB CTRL VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFBP SCP CMFBB VBN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFBN SCN CMFBB VBN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dummy takes back the channel charge that XFCP and XFCN leave on CTRL
+XFD CTRL CMFBB CTRL VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down
+XPD CTRL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends noarc_resamp

@@ -1,0 +1,361 @@
+// noarc SAR and calibration controller
+
+module noarc_ctrl #(
+    parameter int WAKE_CYCLES = 112
+) (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       PD,
+    input  logic [1:0] TEST,
+    input  logic       CMP1,
+    input  logic       CMP2,
+    output logic [9:0] DOUT,
+    output logic       DVALID,
+    output logic [4:0] TRIM,
+    output logic       READY,
+    output logic       S1_TRACK,
+    output logic       S1_TOP,
+    output logic [4:0] S1_UP,
+    output logic [4:0] S1_DN,
+    output logic       CMP1_CLK,
+    output logic       AMP_RST,
+    output logic       AMP_CMFB,
+    output logic       S2_SAMP,
+    output logic [4:0] S2_UP,
+    output logic [4:0] S2_DN,
+    output logic       S2_HUP,
+    output logic       S2_HDN,
+    output logic       CMP2_CLK
+);
+
+  // Period kinds
+  localparam logic [2:0] WAIT      = 3'd0;
+  localparam logic [2:0] FLUSH     = 3'd1;
+  localparam logic [2:0] SEARCH    = 3'd2;
+  localparam logic [2:0] CONVERT   = 3'd3;
+  localparam logic [2:0] TEST_LOW  = 3'd4;
+  localparam logic [2:0] TEST_HIGH = 3'd5;
+
+  localparam int WAKE_PERIODS = (WAKE_CYCLES + 15) / 16 < 1 ? 1 : (WAKE_CYCLES + 15) / 16;
+  localparam int WAKE_WIDTH = $clog2(WAKE_PERIODS + 1);
+
+  // Bit positions in the control vector
+  localparam int TRACK = 28;
+  localparam int TOP   = 27;
+  localparam int UP1   = 22;
+  localparam int DN1   = 17;
+  localparam int CLK1  = 16;
+  localparam int RST   = 15;
+  localparam int CMFB  = 14;
+  localparam int SAMP  = 13;
+  localparam int UP2   = 8;
+  localparam int DN2   = 3;
+  localparam int HUP   = 2;
+  localparam int HDN   = 1;
+  localparam int CLK2  = 0;
+
+  localparam logic [28:0] RESET_LEVELS = 29'd1 << RST;
+
+  function automatic logic is_run(input logic [2:0] kind);
+    is_run = kind == CONVERT || kind == TEST_LOW || kind == TEST_HIGH;
+  endfunction
+
+  // Levels of every analog control in one half of one cycle. Stage 1 of a
+  // period starts in the second half of cycle 15 of the period before, so
+  // that half follows the upcoming kind. Stage 2 resolves a conversion
+  // residue and the last calibration decision in the period after it, which
+  // follow the previous kind.
+  function automatic logic [28:0] control_levels(
+      input logic [3:0] cycle,
+      input logic       late,
+      input logic [2:0] kind,
+      input logic [2:0] previous,
+      input logic [2:0] upcoming,
+      input logic [4:0] stage1_code,
+      input logic [6:0] stage2_code
+  );
+    logic [28:0] levels;
+    logic        handover;
+    logic [6:0]  preset;
+    int          bit_index;
+
+    levels = '0;
+    handover = cycle == 15 && late;
+
+    // Stage 1 tracking and top plates
+    if (handover) begin
+      levels[TRACK] = upcoming == CONVERT;
+      levels[TOP]   = is_run(upcoming) || upcoming == FLUSH;
+    end else begin
+      levels[TRACK] = kind == CONVERT && cycle <= 5;
+      levels[TOP]   = (is_run(kind) && (cycle <= 4 || (cycle == 5 && !late))) || kind == FLUSH;
+    end
+
+    // Stage 1 DAC
+    if (!handover) begin
+      for (bit_index = 0; bit_index < 5; bit_index++) begin
+        if (kind == CONVERT && cycle >= 11 - bit_index) begin
+          levels[UP1 + bit_index] = stage1_code[bit_index];
+          levels[DN1 + bit_index] = !stage1_code[bit_index];
+        end
+      end
+      if (cycle >= 7) begin
+        levels[UP1] = levels[UP1] || kind == TEST_HIGH;
+        levels[DN1] = levels[DN1] || kind == TEST_LOW;
+      end
+      if (kind == SEARCH) begin
+        levels[UP1] = cycle <= 3 || (cycle == 4 && !late);
+        levels[DN1] = cycle >= 5;
+      end
+    end
+    levels[CLK1] = kind == CONVERT && late && cycle >= 6 && cycle <= 10;
+
+    // Residue amplifier
+    if (kind == WAIT || kind == FLUSH) begin
+      levels[RST]  = 1'b1;
+      levels[CMFB] = !late;
+    end else begin
+      levels[RST]  = !((cycle >= 12 && !handover) ||
+                       (kind == SEARCH && cycle >= 1 && cycle <= 4 && !(cycle == 4 && late)));
+      levels[CMFB] = !late && (cycle == 11 || (kind == SEARCH && cycle == 0));
+    end
+
+    // Stage 2 sampling
+    levels[SAMP] = (kind != WAIT && kind != FLUSH && cycle >= 11 && cycle <= 14) ||
+                   (kind == SEARCH && ((cycle == 0 && late) || (cycle >= 1 && cycle <= 3)));
+
+    // Stage 2 comparator
+    levels[CLK2] = (late && is_run(previous) && cycle <= 4) ||
+                   (late && is_run(kind) && cycle == 15) ||
+                   (late && kind == SEARCH && cycle >= 4 && cycle <= 10) ||
+                   (!late && previous == SEARCH && cycle == 0);
+
+    // Stage 2 DAC, conversion and first search half
+    for (bit_index = 0; bit_index < 5; bit_index++) begin
+      if ((is_run(previous) && cycle >= 4 - bit_index && cycle <= 10) ||
+          (kind == SEARCH && cycle >= 9 - bit_index && cycle <= 10)) begin
+        levels[UP2 + bit_index] = stage2_code[bit_index + 2];
+        levels[DN2 + bit_index] = !stage2_code[bit_index + 2];
+      end
+    end
+    if (kind == SEARCH && cycle == 10) begin
+      levels[HUP] = stage2_code[1];
+      levels[HDN] = !stage2_code[1];
+    end
+
+    // Stage 2 preset for the second search half. The preset sits half an
+    // LSB2 above the lower edge of V- plus 32 LSB2, and saturates at the top
+    // of the DAC range.
+    preset = stage2_code >= 7'd62 ? 7'd63 : stage2_code + 7'd1;
+    if ((handover && kind == SEARCH) || (!late && previous == SEARCH && cycle == 0)) begin
+      levels[UP2 +: 5] = preset[5:1];
+      levels[HUP]      = preset[0];
+    end
+
+    control_levels = levels;
+  endfunction
+
+  // Reset synchroniser
+  logic       clear_n;
+  logic [1:0] reset_sync;
+  logic       rst_n;
+
+  assign clear_n = RST_N & ~PD;
+
+  always_ff @(posedge CLK or negedge clear_n) begin
+    if (!clear_n) reset_sync <= 2'b00;
+    else          reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_n = reset_sync[1];
+
+  // Sequencer state
+  logic [3:0]            cycle;
+  logic [2:0]            kind;
+  logic [2:0]            previous;
+  logic [2:0]            upcoming;
+  logic [WAKE_WIDTH-1:0] wake_count;
+  logic [4:0]            trial;
+  logic [4:0]            resolve;
+  logic [4:0]            stage1_code;
+  logic [6:0]            stage2_code;
+
+  logic [3:0]            cycle_next;
+  logic [2:0]            kind_next;
+  logic [2:0]            previous_next;
+  logic [2:0]            upcoming_next;
+  logic [2:0]            run_kind;
+  logic                  last_trial;
+  logic [4:0]            stage1_code_next;
+  logic [6:0]            stage2_code_next;
+
+  assign last_trial = trial[0];
+
+  always_comb begin
+    cycle_next    = cycle + 4'd1;
+    kind_next     = kind;
+    previous_next = previous;
+    upcoming_next = upcoming;
+
+    case (TEST)
+      2'b01:   run_kind = TEST_LOW;
+      2'b10:   run_kind = TEST_HIGH;
+      default: run_kind = CONVERT;
+    endcase
+
+    // Choose the kind of the next period
+    if (cycle == 4'd14) begin
+      case (kind)
+        WAIT:    upcoming_next = wake_count == WAKE_WIDTH'(WAKE_PERIODS - 1) ? FLUSH : WAIT;
+        FLUSH:   upcoming_next = SEARCH;
+        SEARCH:  upcoming_next = last_trial ? run_kind : SEARCH;
+        default: upcoming_next = run_kind;
+      endcase
+    end
+
+    if (cycle == 4'd15) begin
+      kind_next     = upcoming;
+      previous_next = kind;
+    end
+
+    // Capture stage 1 decisions
+    stage1_code_next = stage1_code;
+    if (kind_next == CONVERT && cycle_next >= 4'd7 && cycle_next <= 4'd11)
+      stage1_code_next[4'd11 - cycle_next] = CMP1;
+
+    // Capture stage 2 decisions
+    stage2_code_next = stage2_code;
+    if (is_run(previous_next) && cycle_next <= 4'd5)
+      stage2_code_next[4'd6 - cycle_next] = CMP2;
+    if (kind_next == SEARCH && cycle_next >= 4'd5 && cycle_next <= 4'd11)
+      stage2_code_next[4'd11 - cycle_next] = CMP2;
+  end
+
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle       <= 4'd15;
+      kind        <= WAIT;
+      previous    <= WAIT;
+      upcoming    <= WAIT;
+      wake_count  <= '0;
+      trial       <= '0;
+      resolve     <= '0;
+      stage1_code <= '0;
+      stage2_code <= '0;
+    end else begin
+      cycle       <= cycle_next;
+      kind        <= kind_next;
+      previous    <= previous_next;
+      upcoming    <= upcoming_next;
+      stage1_code <= stage1_code_next;
+      stage2_code <= stage2_code_next;
+
+      if (cycle == 4'd14 && kind == WAIT)
+        wake_count <= wake_count + 1'b1;
+
+      // Step the trial bit
+      if (cycle == 4'd15) begin
+        resolve <= trial;
+        if (upcoming != SEARCH) trial <= '0;
+        else if (kind == FLUSH) trial <= 5'b10000;
+        else                    trial <= trial >> 1;
+      end
+    end
+  end
+
+  // Trim register. It changes only at N0, on the edge that takes the last
+  // decision of the previous period and raises S2_SAMP, so it never moves
+  // while stage 2 still needs a held sample.
+  always_ff @(negedge CLK or negedge rst_n) begin
+    if (!rst_n)
+      TRIM <= '0;
+    else if (cycle == 4'd0)
+      TRIM <= (TRIM & ~(CMP2 ? resolve : 5'b00000)) | trial;
+  end
+
+  // Raise READY after the last decision
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n)
+      READY <= 1'b0;
+    else if (cycle == 4'd0 && resolve != 5'b00000 && trial == 5'b00000)
+      READY <= 1'b1;
+  end
+
+  // Correct and register the output code
+  logic [5:0]  stage2_result;
+  logic [10:0] code_sum;
+  logic [9:0]  code_corrected;
+
+  assign stage2_result = stage2_code[6:1];
+  assign code_sum = {1'b0, stage1_code, 5'b00000} + {5'b00000, stage2_result};
+
+  always_comb begin
+    if (code_sum < 11'd16)
+      code_corrected = 10'd0;
+    else if (code_sum > 11'd1039)
+      code_corrected = 10'd1023;
+    else
+      code_corrected = 10'(code_sum - 11'd16);
+  end
+
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      DOUT   <= '0;
+      DVALID <= 1'b0;
+    end else begin
+      DVALID <= cycle_next == 4'd6 && is_run(previous_next);
+      if (cycle_next == 4'd6 && previous_next == CONVERT)
+        DOUT <= code_corrected;
+      else if (cycle_next == 4'd6 && is_run(previous_next))
+        DOUT <= {4'b0000, stage2_result};
+    end
+  end
+
+  // Control outputs. Each output is the exclusive-or of a rising-edge and a
+  // falling-edge flop, and only one of them changes at any edge, so a strobe
+  // can rise and fall on either edge without a glitch. Both halves of a cycle
+  // are decoded one cycle ahead.
+  logic [28:0] early_levels;
+  logic [28:0] late_levels;
+  logic [28:0] rise_part;
+  logic [28:0] fall_part;
+  logic [28:0] late_part;
+  logic [28:0] controls;
+
+  assign early_levels = control_levels(cycle_next, 1'b0, kind_next, previous_next, upcoming_next,
+                                       stage1_code_next, stage2_code_next);
+  assign late_levels  = control_levels(cycle_next, 1'b1, kind_next, previous_next, upcoming_next,
+                                       stage1_code_next, stage2_code_next);
+
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) begin
+      rise_part <= RESET_LEVELS;
+      late_part <= RESET_LEVELS;
+    end else begin
+      rise_part <= early_levels ^ fall_part;
+      late_part <= late_levels;
+    end
+  end
+
+  always_ff @(negedge CLK or negedge rst_n) begin
+    if (!rst_n) fall_part <= '0;
+    else        fall_part <= late_part ^ rise_part;
+  end
+
+  assign controls = rise_part ^ fall_part;
+
+  assign S1_TRACK = controls[TRACK];
+  assign S1_TOP   = controls[TOP];
+  assign S1_UP    = controls[UP1 +: 5];
+  assign S1_DN    = controls[DN1 +: 5];
+  assign CMP1_CLK = controls[CLK1];
+  assign AMP_RST  = controls[RST];
+  assign AMP_CMFB = controls[CMFB];
+  assign S2_SAMP  = controls[SAMP];
+  assign S2_UP    = controls[UP2 +: 5];
+  assign S2_DN    = controls[DN2 +: 5];
+  assign S2_HUP   = controls[HUP];
+  assign S2_HDN   = controls[HDN];
+  assign CMP2_CLK = controls[CLK2];
+
+endmodule

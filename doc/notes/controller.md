@@ -1,0 +1,120 @@
+# Controller
+
+`rtl/noarc_ctrl.sv` sequences both stages, corrects the output code and runs the wake-up calibration. Every period of 16 cycles has a kind, and the controls of each half cycle are decoded from the cycle count and three kinds: the current period's, the previous period's (stage 2 resolves a conversion residue and the last search decision in the period after its sample) and the next period's (stage 1 starts tracking at N15 of the period before). The edges themselves are listed in Core and control interface, sections Conversion timing and Calibration timing.
+
+| Kind | Set when | Work |
+|---|---|---|
+| WAIT | from reset release, for WAKE_CYCLES rounded up to whole periods | amplifier reset, CMFB refreshed every cycle |
+| FLUSH | after the wait, one period | first-stage top plates tied to VCM |
+| SEARCH | five periods | one trim bit each, TRIM4 first |
+| CONVERT | TEST = 00 or 11 after the search | normal conversion, corrected DOUT |
+| TEST_LOW, TEST_HIGH | TEST = 01 or 10 after the search | input shorted, unit step below or above mid-scale, raw D2 on DOUT |
+
+Both halves of the coming cycle are decoded one cycle ahead and registered on the rising edge. Each control is then the exclusive-or of a rising-edge flop and a falling-edge flop, and at each edge only one of the two flops changes. A strobe can therefore start on one kind of edge and end on the other without a glitch. A Yosys mapping to sky130_fd_sc_hd drove all 29 controls from one xor2 cell each, fed by one rising-edge and one falling-edge flop. Keep that structure if the flow restructures the netlist.
+
+## Ports
+
+The analog controls (S1_TRACK to CMP2_CLK) follow Core and control interface. The other ports are:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | 160 MHz, or 320 MHz with WAKE_CYCLES = 224 |
+| RST_N | in | 1 | Asynchronous reset, released through a two-flop synchroniser |
+| PD | in | 1 | Power-down, acts as a reset |
+| TEST | in | 2 | Mode of the next period, sampled at P15 |
+| CMP1, CMP2 | in | 1 each | OUTP of comparators 1 and 2, taken at the edge that ends their strobe |
+| DOUT | out | 10 | 32·D1 + D2 - 16 clipped to 0..1023, or D2 in test periods, registered at P6 |
+| DVALID | out | 1 | High from P6 to P7 after each conversion or test period |
+| TRIM | out | 5 | Trim code, changes only at N0 |
+| READY | out | 1 | High from P1 of the first period after the search |
+
+| Register | Width | Clock | Content |
+|---|---|---|---|
+| reset_sync | 2 | rising | reset synchroniser |
+| cycle, kind, previous, upcoming | 4, 3, 3, 3 | rising | period state |
+| wake_count | 3 (4 at 320 MHz) | rising | wait periods |
+| trial, resolve | 5, 5 | rising | trim bit on trial in this period and in the last one |
+| stage1_code | 5 | rising | D1 |
+| stage2_code | 7 | rising | D2 in bits 6 to 1, or h of V- in a search period |
+| rise_part, late_part | 29, 29 | rising | controls for the first half, and the levels for the second |
+| fall_part | 29 | falling | controls for the second half |
+| TRIM | 5 | falling | trim code |
+| READY, DVALID, DOUT | 1, 1, 10 | rising | outputs |
+
+## Running it in ngspice
+
+`rtl/noarc_ctrl_cosim.sv` wraps the controller for d_cosim with one input port and two output ports, and its header lists the node order of the A-device. Build it with:
+
+```
+iverilog -g2012 -o build/rtl/noarc_ctrl_cosim.vvp rtl/noarc_ctrl.sv rtl/noarc_ctrl_cosim.sv
+```
+
+For 320 MHz add `-P noarc_ctrl_cosim.WAKE_CYCLES=224`. The model line is `.model ctl d_cosim simulation="ivlng" sim_args=["build/rtl/noarc_ctrl_cosim.vvp"] delay=10p`. Give every bridge its delays, and set the adc_bridge's in_low equal to in_high so that it never passes an unknown state. The wrapper reads an unknown input as 0 in any case.
+
+Start the deck with RST_N low or PD high for at least one rising edge. Icarus sees no falling edge on a reset that is low from time zero, so the flops are unknown until the first clock edge.
+
+## Testbenches
+
+`tests/logic/stage_model.sv` is an ideal two-stage model in real numbers. Stage 1 samples the bottom plates when TOP falls and steps by 25 mV for each unit of its DAC. The amplifier gives G times the residue when RST is low. Stage 2 holds its sample as charge on C_T = 48 + 1.35·TRIM units, and one LSB2 is 0.8 V / C_T. Both comparators take an offset. The model also counts protocol hazards: a stage-2 DAC switch on the edge where SAMP falls, a TRIM change followed by a decision on the same held sample, UP and DN high together, and a stage-2 DAC active while SAMP is high.
+
+`tests/logic/search_tb.sv` runs the controller around the model:
+
+- one wake-up case, whose first code must come within 2 µs at 160 MHz
+- 861 search cases, G from 6.0 to 10.0 in steps of 0.1 by a stage-2 offset from -0.5 to +0.5 LSB2 in steps of 0.05. Each wakes the controller from PD, reads the TEST = 01 and 10 codes and requires 31 ≤ c+ - c- ≤ 33, a step G·C_T/16 within 0.85 LSB2 of 32 at the selected code, and no hazard.
+- 950 conversion cases at G = 6, 7, 8, 9 and 10, each calibrated once with the stage-2 offset at -0.45 LSB2 and comparator 1 at +10 mV, and once with +0.45 LSB2 and -10 mV. 33 DC levels span -0.84 V to +0.84 V, and 62 more lie 0.5 mV either side of each first-stage threshold. Each code must be within ±1 of floor(512 + 1024·Vin/1.6 V), clipped to 0..1023.
+
+`tests/logic/reset_tb.sv` checks that no output is unknown in 400 cycles after RST_N rises, that no control moves during 50 cycles of PD high and then of RST_N low with CLK running, that the outputs then hold the reset state, and that a controller with WAKE_CYCLES = 224 at 320 MHz gives its first code between 0.7 and 2 µs after PD falls.
+
+Both benches print a line per miss and close with `N passed, N failed`. `tests/test_search.py` builds and runs them, and fails on a crash, a missing closing line, a count of cases short of the sweep, or a miss that is not listed. It does not require zero misses.
+
+```
+pytest tests/test_search.py
+```
+
+## Results
+
+| Run | Result |
+|---|---|
+| `pytest tests/test_search.py` | 3 passed in 51 s |
+| search_tb | 1812 passed, 0 failed |
+| search_tb, search cases | trim 28 at G = 6.0 down to 2 at G = 10.0, step 31.23 to 32.45 LSB2, c+ - c- 31 to 32 |
+| search_tb, wake-up | READY after 212 cycles, first code after 233 cycles (1.456 µs) |
+| reset_tb | 6 passed, 0 failed, first code 1.079 µs after PD at 320 MHz |
+| `yosys -p "read_slang rtl/noarc_ctrl.sv; synth -top noarc_ctrl; stat"` | 584 cells, 143 of them flops |
+| same with `read_verilog -defer -sv` | 622 cells, no latches |
+| same with read_slang, then dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80 | 558 cells, 6112 µm² |
+| ngspice 45, wrapper with fixed comparator levels (CMP1 high, CMP2 low), 1.7 µs at 160 MHz | 2.2 s, READY 1.323 µs and first DVALID 1.454 µs after PD fell, TRIM 11111, DOUT 976 |
+
+The search bench was also run on six patched copies of the controller, outside the project, to show that it catches a slip. Each copy missed cases:
+
+| Slip | Misses |
+|---|---|
+| preset at c- + 32 instead of 32.5 LSB2 | 146 |
+| trial bit kept on the wrong decision | 1715 |
+| no half step in the seventh decision | 5 |
+| preset switched at P15 with SAMP | 861 (hazard) |
+| DOUT not clipped | 10 |
+| TEST = 01 driving UP0 as well as DN0 | 861 (hazard) |
+
+The OpenROAD flow and static timing were not run here.
+
+## Notes for the analog blocks and the flow
+
+- Comparator outputs are taken on the edge that ends the strobe, half a cycle after it starts. The decision, the kit buffers and the controller's input path must fit in 3.1 ns at 160 MHz. The flow's SDC should give CMP1 and CMP2 an input delay from the falling edge of CLK.
+- The V+ decision of a search period strobes comparator 2 in the first half of cycle 0 (P0 to N0) and is read at N0. OUTP must hold while the strobe is low, as in conversion.
+- The stage-2 preset drives some bits to VREFN through UP while the others stay at VCM, with HUP alone on the terminating unit. cdac2 must accept UP with DN low on the same bit.
+- In window A the stage-2 top plates join the amplifier half a cycle before it amplifies, so its reset must clear the last V+ from C_T in 3.1 ns (1.56 ns at 320 MHz).
+- The first-stage top plates float for the whole search, and V- and V+ of one trim bit are sampled 11 cycles (69 ns) apart. Top-plate leakage over that time enters the step.
+- UP0 falls at N4 and DN0 rises at P5, so the unit capacitor passes through VCM for half a cycle between windows.
+- When PD rises or RST_N falls, both flops of a control clear together. A control whose two flops were both high can show a pulse as short as the skew between their reset-to-output delays.
+
+## Failures met
+
+| Case | Cause | Fix |
+|---|---|---|
+| ngspice hung in the first nanoseconds of a transient with the wrapper's single 46-bit output port | ngspice's Icarus shim holds each port in one 32-bit word, and its output loop never ends for a wider port | Two output ports of 17 and 29 bits, which the shim concatenates in declaration order |
+| The wake-up wait was 13 cycles short and TRIM read 11101 with CMP2 held low | The adc_bridge gives x while CLK is between in_low and in_high, and Icarus counts 0 to x and x to 1 as two rising edges | The wrapper reads x as 0, and the deck sets in_low equal to in_high |
+| `read_verilog -sv`, the stock flow's default frontend, rejected the controller | It does not take `return` in a function, and a loop index declared in a `for` inside a function called from an assign became a latch | The function result is assigned to the function name, and the loop index is declared in the function |
+| Icarus warned that constant selects in always_comb are not fully supported | Bit selects of vectors inside always_comb | The selects were moved to continuous assigns |
+| reset_tb found unknown outputs at time zero with RST_N low | A reset low from time zero has no falling edge in Icarus, so the flops clear only at the first clock edge | The reset test checks the outputs after the first clock edge in reset |
+| search_tb listed a hazard text for a case with no hazard | The model kept the last hazard text from an earlier case | The testbench clears it at the start of every case |
