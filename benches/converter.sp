@@ -26,7 +26,7 @@ VT0 TEST0 0 PWL(0 0 {1200n} 0 {1200.05n} {vddd} {1394n} {vddd} {1394.05n} 0)
 
 * six DC levels, each applied half a period before its sampling period
 .param l1=-0.79 l2=-0.3988 l3=-0.0605 l4=0.2013 l5=0.5517 l6=0.79
-.param t1=1494n
+.param t1=1520n
 VIP INP_S 0 PWL(0 0.9 {t1} 0.9 {t1+1n} {0.9+l1/2} {t1+100n} {0.9+l1/2} {t1+101n} {0.9+l2/2}
 + {t1+200n} {0.9+l2/2} {t1+201n} {0.9+l3/2} {t1+300n} {0.9+l3/2} {t1+301n} {0.9+l4/2}
 + {t1+400n} {0.9+l4/2} {t1+401n} {0.9+l5/2} {t1+500n} {0.9+l5/2} {t1+501n} {0.9+l6/2})
@@ -68,31 +68,37 @@ XCORE VDDA 0 VDDD 0 VINP VINN VREFP VREFN VCM PD S1_TRACK S1_TOP
 
 .control
 set num_threads=1
-save DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY S1_TOP
+save DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY S1_TOP CLK
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VINP VINN xcore.aop xcore.aon VDDA_S i(VDDA)
-tran 0.1n 2250n
+tran 0.25n 2250n
+
+* clock period from the clock itself
+meas tran tedge1 when v(clk)=0.9 rise=10
+meas tran tedge2 when v(clk)=0.9 rise=11
+let tclk = tedge2 - tedge1
 
 * calibration result
 meas tran tready when v(ready)=0.9 rise=1
 let tread = tready + 5n
-meas tran tr4 find v(trim4) at=tread
-meas tran tr3 find v(trim3) at=tread
-meas tran tr2 find v(trim2) at=tread
-meas tran tr1 find v(trim1) at=tread
-meas tran tr0 find v(trim0) at=tread
-let trim = (tr4 > 0.9)*16 + (tr3 > 0.9)*8 + (tr2 > 0.9)*4 + (tr1 > 0.9)*2 + (tr0 > 0.9)
+meas tran trim4 find v(trim4) at=$&tread
+meas tran trim3 find v(trim3) at=$&tread
+meas tran trim2 find v(trim2) at=$&tread
+meas tran trim1 find v(trim1) at=$&tread
+meas tran trim0 find v(trim0) at=$&tread
+let trim = (trim4 gt 0.9)*16 + (trim3 gt 0.9)*8 + (trim2 gt 0.9)*4 + (trim1 gt 0.9)*2 + (trim0 gt 0.9)
 echo "trim_code = $&trim"
 
-* amplifier common mode at the first search window
-let tsearch = tready - 500n + 1.5 * tclk
+* amplifier common mode at the end of the first search window's reset
+let tsearch = tready - 80.1 * tclk
 let ampcm = (v(xcore.aop) + v(xcore.aon)) / 2
-meas tran cmfirst find ampcm at=tsearch
+meas tran cmfirst find ampcm at=$&tsearch
 let cmerror = abs(cmfirst - 0.9) * 1000
 echo "amp_cm_error_mv = $&cmerror"
 
 * codes at each DVALID; the first two are test-mode stage-2 codes
 let codes = vector(8)
 let ideal = vector(8)
+let vins = vector(8)
 let n = 0
 repeat 8
   let k = n + 1
@@ -102,8 +108,8 @@ repeat 8
   let weight = 1
   let bit = 0
   repeat 10
-    meas tran level find v(dout$&bit) at=tcode
-    let code = code + (level > 0.9) * weight
+    meas tran level find v(dout$&bit) at=$&tcode
+    let code = code + (level gt 0.9) * weight
     let weight = weight * 2
     let bit = bit + 1
   end
@@ -111,26 +117,37 @@ repeat 8
   let tstart = tvalid - 110n
   meas tran tsample when v(s1_top)=0.9 fall=1 td=$&tstart
   let vindiff = v(vinp) - v(vinn)
-  meas tran vin find vindiff at=tsample
-  meas tran vinearly find vindiff at=tsample-5n
+  meas tran vin find vindiff at=$&tsample
+  let tearly = tsample - 5n
+  meas tran vinearly find vindiff at=$&tearly
+  let vins[n] = vin
   let ideal[n] = floor(512 + 1024 * vin / 1.6)
-  if abs(vin - vinearly) > 1e-4
-    echo "input moved within 5 ns of sampling instant $&n"
+  if abs(vin - vinearly) gt 1e-4
+    echo "input moved within 5 ns before sampling instant $&n"
     let ideal[n] = -100
   end
   let n = n + 1
 end
-print codes ideal
+print vins codes ideal
 
-* calibration step in the two test modes
-let step = codes[1] - codes[0]
-echo "code_minus = $&codes[0]"
-echo "code_plus = $&codes[1]"
+* calibration step; TEST 01 sets the DAC below mid-scale, so its residue is the positive one
+let plus = codes[0]
+let minus = codes[1]
+let step = plus - minus
+echo "code_minus = $&minus"
+echo "code_plus = $&plus"
 echo "code_step = $&step"
 
 * worst code error over the six levels
-let errors = abs(codes[2,7] - ideal[2,7])
-let worst = vecmax(errors)
+let errors = abs(codes - ideal)
+let worst = 0
+let n = 2
+repeat 6
+  if errors[n] gt worst
+    let worst = errors[n]
+  end
+  let n = n + 1
+end
 echo "max_error_lsb = $&worst"
 
 * VDDA power over the six conversions

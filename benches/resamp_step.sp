@@ -34,21 +34,126 @@ VBN BN_S 0 PWL(0 0.9 930n 0.9 930.05n 0.8945 996.25n 0.8945 996.3n 0.9
 
 * controls through kit buffers: PD released at 20 ns, 112 refreshes with RST high,
 * then four periods of 141.25 ns whose amplify window is stretched to 60 ns.
-* RST rises 0.2 ns after the bottom plates return, because the two edges together
-* stalled the time step at 996.25 ns.
+* The time step is capped at 50 ps, because without a cap it collapsed at the
+* bottom-plate edges of the second period.
 VPD PD_S 0 PWL(0 {vddd} 20n {vddd} 20.05n 0)
-VCW CMFB_S CMFB_T PULSE(0 {vddd} 20n 50p 50p 3.075n 6.25n 112)
-VCP CMFB_T 0 PWL(0 0 788.75n 0 788.8n {vddd} 791.875n {vddd} 791.925n 0
+VCMFB CMFB_S 0 PWL(0 0 20n 0 20.05n {vddd} 23.125n {vddd} 23.175n 0
++ 26.25n 0 26.3n {vddd} 29.375n {vddd} 29.425n 0 32.5n 0 32.55n {vddd} 35.625n {vddd} 35.675n 0
++ 38.75n 0 38.8n {vddd} 41.875n {vddd} 41.925n 0 45n 0 45.05n {vddd} 48.125n {vddd} 48.175n 0
++ 51.25n 0 51.3n {vddd} 54.375n {vddd} 54.425n 0 57.5n 0 57.55n {vddd} 60.625n {vddd} 60.675n 0
++ 63.75n 0 63.8n {vddd} 66.875n {vddd} 66.925n 0 70n 0 70.05n {vddd} 73.125n {vddd} 73.175n 0
++ 76.25n 0 76.3n {vddd} 79.375n {vddd} 79.425n 0 82.5n 0 82.55n {vddd} 85.625n {vddd} 85.675n 0
++ 88.75n 0 88.8n {vddd} 91.875n {vddd} 91.925n 0 95n 0 95.05n {vddd} 98.125n {vddd} 98.175n 0
++ 101.25n 0 101.3n {vddd} 104.375n {vddd} 104.425n 0
++ 107.5n 0 107.55n {vddd} 110.625n {vddd} 110.675n 0
++ 113.75n 0 113.8n {vddd} 116.875n {vddd} 116.925n 0
++ 120n 0 120.05n {vddd} 123.125n {vddd} 123.175n 0
++ 126.25n 0 126.3n {vddd} 129.375n {vddd} 129.425n 0
++ 132.5n 0 132.55n {vddd} 135.625n {vddd} 135.675n 0
++ 138.75n 0 138.8n {vddd} 141.875n {vddd} 141.925n 0
++ 145n 0 145.05n {vddd} 148.125n {vddd} 148.175n 0
++ 151.25n 0 151.3n {vddd} 154.375n {vddd} 154.425n 0
++ 157.5n 0 157.55n {vddd} 160.625n {vddd} 160.675n 0
++ 163.75n 0 163.8n {vddd} 166.875n {vddd} 166.925n 0
++ 170n 0 170.05n {vddd} 173.125n {vddd} 173.175n 0
++ 176.25n 0 176.3n {vddd} 179.375n {vddd} 179.425n 0
++ 182.5n 0 182.55n {vddd} 185.625n {vddd} 185.675n 0
++ 188.75n 0 188.8n {vddd} 191.875n {vddd} 191.925n 0
++ 195n 0 195.05n {vddd} 198.125n {vddd} 198.175n 0
++ 201.25n 0 201.3n {vddd} 204.375n {vddd} 204.425n 0
++ 207.5n 0 207.55n {vddd} 210.625n {vddd} 210.675n 0
++ 213.75n 0 213.8n {vddd} 216.875n {vddd} 216.925n 0
++ 220n 0 220.05n {vddd} 223.125n {vddd} 223.175n 0
++ 226.25n 0 226.3n {vddd} 229.375n {vddd} 229.425n 0
++ 232.5n 0 232.55n {vddd} 235.625n {vddd} 235.675n 0
++ 238.75n 0 238.8n {vddd} 241.875n {vddd} 241.925n 0
++ 245n 0 245.05n {vddd} 248.125n {vddd} 248.175n 0
++ 251.25n 0 251.3n {vddd} 254.375n {vddd} 254.425n 0
++ 257.5n 0 257.55n {vddd} 260.625n {vddd} 260.675n 0
++ 263.75n 0 263.8n {vddd} 266.875n {vddd} 266.925n 0
++ 270n 0 270.05n {vddd} 273.125n {vddd} 273.175n 0
++ 276.25n 0 276.3n {vddd} 279.375n {vddd} 279.425n 0
++ 282.5n 0 282.55n {vddd} 285.625n {vddd} 285.675n 0
++ 288.75n 0 288.8n {vddd} 291.875n {vddd} 291.925n 0
++ 295n 0 295.05n {vddd} 298.125n {vddd} 298.175n 0
++ 301.25n 0 301.3n {vddd} 304.375n {vddd} 304.425n 0
++ 307.5n 0 307.55n {vddd} 310.625n {vddd} 310.675n 0
++ 313.75n 0 313.8n {vddd} 316.875n {vddd} 316.925n 0
++ 320n 0 320.05n {vddd} 323.125n {vddd} 323.175n 0
++ 326.25n 0 326.3n {vddd} 329.375n {vddd} 329.425n 0
++ 332.5n 0 332.55n {vddd} 335.625n {vddd} 335.675n 0
++ 338.75n 0 338.8n {vddd} 341.875n {vddd} 341.925n 0
++ 345n 0 345.05n {vddd} 348.125n {vddd} 348.175n 0
++ 351.25n 0 351.3n {vddd} 354.375n {vddd} 354.425n 0
++ 357.5n 0 357.55n {vddd} 360.625n {vddd} 360.675n 0
++ 363.75n 0 363.8n {vddd} 366.875n {vddd} 366.925n 0
++ 370n 0 370.05n {vddd} 373.125n {vddd} 373.175n 0
++ 376.25n 0 376.3n {vddd} 379.375n {vddd} 379.425n 0
++ 382.5n 0 382.55n {vddd} 385.625n {vddd} 385.675n 0
++ 388.75n 0 388.8n {vddd} 391.875n {vddd} 391.925n 0
++ 395n 0 395.05n {vddd} 398.125n {vddd} 398.175n 0
++ 401.25n 0 401.3n {vddd} 404.375n {vddd} 404.425n 0
++ 407.5n 0 407.55n {vddd} 410.625n {vddd} 410.675n 0
++ 413.75n 0 413.8n {vddd} 416.875n {vddd} 416.925n 0
++ 420n 0 420.05n {vddd} 423.125n {vddd} 423.175n 0
++ 426.25n 0 426.3n {vddd} 429.375n {vddd} 429.425n 0
++ 432.5n 0 432.55n {vddd} 435.625n {vddd} 435.675n 0
++ 438.75n 0 438.8n {vddd} 441.875n {vddd} 441.925n 0
++ 445n 0 445.05n {vddd} 448.125n {vddd} 448.175n 0
++ 451.25n 0 451.3n {vddd} 454.375n {vddd} 454.425n 0
++ 457.5n 0 457.55n {vddd} 460.625n {vddd} 460.675n 0
++ 463.75n 0 463.8n {vddd} 466.875n {vddd} 466.925n 0
++ 470n 0 470.05n {vddd} 473.125n {vddd} 473.175n 0
++ 476.25n 0 476.3n {vddd} 479.375n {vddd} 479.425n 0
++ 482.5n 0 482.55n {vddd} 485.625n {vddd} 485.675n 0
++ 488.75n 0 488.8n {vddd} 491.875n {vddd} 491.925n 0
++ 495n 0 495.05n {vddd} 498.125n {vddd} 498.175n 0
++ 501.25n 0 501.3n {vddd} 504.375n {vddd} 504.425n 0
++ 507.5n 0 507.55n {vddd} 510.625n {vddd} 510.675n 0
++ 513.75n 0 513.8n {vddd} 516.875n {vddd} 516.925n 0
++ 520n 0 520.05n {vddd} 523.125n {vddd} 523.175n 0
++ 526.25n 0 526.3n {vddd} 529.375n {vddd} 529.425n 0
++ 532.5n 0 532.55n {vddd} 535.625n {vddd} 535.675n 0
++ 538.75n 0 538.8n {vddd} 541.875n {vddd} 541.925n 0
++ 545n 0 545.05n {vddd} 548.125n {vddd} 548.175n 0
++ 551.25n 0 551.3n {vddd} 554.375n {vddd} 554.425n 0
++ 557.5n 0 557.55n {vddd} 560.625n {vddd} 560.675n 0
++ 563.75n 0 563.8n {vddd} 566.875n {vddd} 566.925n 0
++ 570n 0 570.05n {vddd} 573.125n {vddd} 573.175n 0
++ 576.25n 0 576.3n {vddd} 579.375n {vddd} 579.425n 0
++ 582.5n 0 582.55n {vddd} 585.625n {vddd} 585.675n 0
++ 588.75n 0 588.8n {vddd} 591.875n {vddd} 591.925n 0
++ 595n 0 595.05n {vddd} 598.125n {vddd} 598.175n 0
++ 601.25n 0 601.3n {vddd} 604.375n {vddd} 604.425n 0
++ 607.5n 0 607.55n {vddd} 610.625n {vddd} 610.675n 0
++ 613.75n 0 613.8n {vddd} 616.875n {vddd} 616.925n 0
++ 620n 0 620.05n {vddd} 623.125n {vddd} 623.175n 0
++ 626.25n 0 626.3n {vddd} 629.375n {vddd} 629.425n 0
++ 632.5n 0 632.55n {vddd} 635.625n {vddd} 635.675n 0
++ 638.75n 0 638.8n {vddd} 641.875n {vddd} 641.925n 0
++ 645n 0 645.05n {vddd} 648.125n {vddd} 648.175n 0
++ 651.25n 0 651.3n {vddd} 654.375n {vddd} 654.425n 0
++ 657.5n 0 657.55n {vddd} 660.625n {vddd} 660.675n 0
++ 663.75n 0 663.8n {vddd} 666.875n {vddd} 666.925n 0
++ 670n 0 670.05n {vddd} 673.125n {vddd} 673.175n 0
++ 676.25n 0 676.3n {vddd} 679.375n {vddd} 679.425n 0
++ 682.5n 0 682.55n {vddd} 685.625n {vddd} 685.675n 0
++ 688.75n 0 688.8n {vddd} 691.875n {vddd} 691.925n 0
++ 695n 0 695.05n {vddd} 698.125n {vddd} 698.175n 0
++ 701.25n 0 701.3n {vddd} 704.375n {vddd} 704.425n 0
++ 707.5n 0 707.55n {vddd} 710.625n {vddd} 710.675n 0
++ 713.75n 0 713.8n {vddd} 716.875n {vddd} 716.925n 0
++ 788.75n 0 788.8n {vddd} 791.875n {vddd} 791.925n 0
 + 930n 0 930.05n {vddd} 933.125n {vddd} 933.175n 0
-+ 1071.25n 0 1071.3n {vddd} 1074.375n {vddd} 1074.425n 0
-+ 1212.5n 0 1212.55n {vddd} 1215.625n {vddd} 1215.675n 0)
-VRST RST_S 0 PWL(0 {vddd} 795n {vddd} 795.05n 0 855.2n 0 855.25n {vddd}
-+ 936.25n {vddd} 936.3n 0 996.45n 0 996.5n {vddd}
-+ 1077.5n {vddd} 1077.55n 0 1137.7n 0 1137.75n {vddd}
-+ 1218.75n {vddd} 1218.8n 0 1278.95n 0 1279n {vddd})
++ 1071.25n 0 1071.3n {vddd} 1074.38n {vddd} 1074.42n 0
++ 1212.5n 0 1212.55n {vddd} 1215.62n {vddd} 1215.67n 0)
+VRST RST_S 0 PWL(0 {vddd} 795n {vddd} 795.05n 0 855n 0 855.05n {vddd}
++ 936.25n {vddd} 936.3n 0 996.25n 0 996.3n {vddd}
++ 1077.5n {vddd} 1077.55n 0 1137.5n 0 1137.55n {vddd}
++ 1218.75n {vddd} 1218.8n 0 1278.75n 0 1278.8n {vddd})
 VSAMP SAMP_S 0 PWL(0 0 788.75n 0 788.8n {vddd} 861.25n {vddd} 861.3n 0
 + 930n 0 930.05n {vddd} 1002.5n {vddd} 1002.55n 0
-+ 1071.25n 0 1071.3n {vddd} 1144n {vddd} 1144.05n 0
++ 1071.25n 0 1071.3n {vddd} 1143.75n {vddd} 1143.8n 0
 + 1212.5n 0 1212.55n {vddd} 1285n {vddd} 1285.05n 0)
 VTOP TOP_S 0 PWL(0 {vddd} 754.375n {vddd} 754.425n 0 858.125n 0 858.175n {vddd}
 + 895.625n {vddd} 895.675n 0 999.375n 0 999.425n {vddd}
@@ -79,7 +184,7 @@ set num_threads=1
 * in the kit PMOS after a gate step, which read as supply current.
 option method=gear
 save v(outp) v(outn) v(topp2) v(topn2) v(inp) v(inn) i(vamp) i(vbia) v(vdda_s)
-tran 20p 1285n
+tran 20p 1285n 0 50p
 
 let vo = v(outp) - v(outn)
 let vcmo = (v(outp) + v(outn))/2
@@ -143,7 +248,7 @@ echo "input_mv = $&input_mv"
 echo "compression_pct = $&compression_pct"
 
 * residue left on the top plates one cycle after the reset of the +50 mV window
-meas tran vtr find vt at=1143.95n
+meas tran vtr find vt at=1143.7n
 let reset_residue_pct = 100*abs((vtr - vt0)/(vtp - vt0))
 echo "reset_residue_pct = $&reset_residue_pct"
 .endc

@@ -13,7 +13,7 @@ XN2A PG NG RS VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 XN2B PG NG RS VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2C PG NG RS VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XN2D PG NG RS VSSA sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRB RS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=24
+XRB RS VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=25
 XP1 NG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -113,7 +113,8 @@ XC1N1 TOPN B1N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XC0N0 TOPN B0N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCTN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 
-* attenuation units to VCM, with the parasitics they set C_T to 48 units at trim code 0
+* attenuation units to VCM
+* Ten units with comparator 2 and the parasitics set C_T to 48 units at trim code 0, so G from 6 to 10 lands within codes 2 to 29.
 XCAP0 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP1 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP2 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
@@ -122,6 +123,8 @@ XCAP4 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP5 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP6 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP7 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP8 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAP9 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN1 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN2 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
@@ -130,70 +133,72 @@ XCAN4 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN5 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN6 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN7 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN8 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
+XCAN9 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 
-* trim array, 1.35 units each (1.4 um x 1.4 um), 2^k of them for TRIMk
-XT0P0 TOPP T0P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT1P0 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT1P1 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2P0 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2P1 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2P2 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2P3 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P0 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P1 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P2 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P3 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P4 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P5 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P6 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3P7 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P0 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P1 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P2 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P3 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P4 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P5 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P6 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P7 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P8 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P9 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P10 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P11 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P12 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P13 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P14 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4P15 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT0N0 TOPN T0N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT1N0 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT1N1 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2N0 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2N1 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2N2 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT2N3 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N0 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N1 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N2 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N3 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N4 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N5 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N6 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT3N7 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N0 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N1 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N2 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N3 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N4 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N5 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N6 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N7 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N8 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N9 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N10 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N11 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N12 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N13 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N14 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XT4N15 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+* trim array, 1.45 um x 1.45 um each, 2^k of them for TRIMk, a step of 1.37 units
+XT0P0 TOPP T0P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT1P0 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT1P1 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2P0 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2P1 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2P2 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2P3 TOPP T2P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P0 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P1 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P2 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P3 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P4 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P5 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P6 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3P7 TOPP T3P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P0 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P1 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P2 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P3 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P4 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P5 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P6 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P7 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P8 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P9 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P10 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P11 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P12 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P13 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P14 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4P15 TOPP T4P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT0N0 TOPN T0N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT1N0 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT1N1 TOPN T1N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2N0 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2N1 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2N2 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT2N3 TOPN T2N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N0 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N1 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N2 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N3 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N4 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N5 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N6 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT3N7 TOPN T3N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N0 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N1 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N2 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N3 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N4 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N5 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N6 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N7 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N8 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N9 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N10 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N11 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N12 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N13 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N14 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
+XT4N15 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 
 * trim switches; an open switch leaves its bottom plates floating
 XTS0P T0P TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

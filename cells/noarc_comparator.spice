@@ -3,12 +3,12 @@
 .subckt noarc_comparator INP INN CLK OUTP OUTN VDDA VSSA
 
 * tail switch
-* 8 um: delay table at ss, 1.71 V, -20 C gives 0.73 ns against 0.79 ns at 4 um and 0.71 ns at 12 um
+* 8 um: delay table at ss, 1.71 V, -20 C gives 0.79 ns against 0.86 ns at 4 um and 0.78 ns at 12 um
 xtail tail CLK VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair, two units a side for a common-centroid layout
 * L = 0.5 um: the kit scales the threshold mismatch by 1.45 at 0.15 um and by 1.16 here.
-* 2 x 5 um a side: 2.5 mV offset sigma (3.36 mV um), 18 fF a side in reset, gm/ID 10 at the strobe
+* 2 x 5 um a side: 2.5 mV offset sigma (3.36 mV um), 17 fF a side in reset, gm/ID 10 at the strobe
 xinpa drainp INP tail VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinpb drainp INP tail VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xinna drainn INN tail VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -9,19 +9,24 @@ XCI CMFBB CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XCJ CMFBB CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, two units a side
-* lvt at L 0.25, 4.75 um units: gm/ID 13, 10.7 uA/um, 90 uA a side, Cgg 16 fF a side
-XPA OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
-XPB OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
-XNA OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
-XNB OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4.75 l=0.25 ad=1.38 as=1.38 pd=10.08 ps=10.08
+* lvt at L 0.25, 4 um units: gm/ID 13, 11 uA/um, 88 uA a side, Cgg 14 fF a side
+XPA OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Miller neutralization: each gate also sees its own-phase output through about 6 fF,
+* which cancels most of Cgd x (1 + A) and takes the input from 85 fF to 25 fF
+XNP INP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+XNN INN OUTN sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
 
 * tail, gate on the common-mode node
 * gm/ID 13 (L 0.5, 4.7 uA/um) at 180 uA
 XT TAIL CTRL VSSA VSSA sky130_fd_pr__nfet_01v8 w=38 l=0.5 ad=11.02 as=11.02 pd=76.58 ps=76.58
 
-* loads, 9.9 kohm: I*R = VDDA - VCM sets the gain at gm/ID x 0.9 V
-XLP VDDA OUTP VSSA sky130_fd_pr__res_high_po w=0.69 l=20
-XLN VDDA OUTN VSSA sky130_fd_pr__res_high_po w=0.69 l=20
+* loads, 10.2 kohm: with I*R = VDDA - VCM the gain is gm/ID x 0.9 V, and 220 uA at fast_hot
+XLP VDDA OUTP VSSA sky130_fd_pr__res_high_po w=0.69 l=20.6
+XLN VDDA OUTN VSSA sky130_fd_pr__res_high_po w=0.69 l=20.6
 
 * estimated wire loads: outputs run past the loads, reset switch and CMFB network (about 3 fF)
 XWP OUTP VSSA sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
@@ -33,9 +38,9 @@ XWN OUTN VSSA sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 XSN OUTP RST OUTN VSSA sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSP OUTP RSTB OUTN VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* common-mode sense capacitors
-XCCP OUTP CTRL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XCCN OUTN CTRL sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* common-mode sense capacitors, 26 fF: they set the loop gain against 110 fF of tail gate
+XCCP OUTP CTRL sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+XCCN OUTN CTRL sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * refresh capacitors, at VCM and VBN while CMFB is low
 XCSP SOP SCP sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6

@@ -11,6 +11,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import gmid
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "design"
 CELL = ROOT / "cells" / "noarc_comparator.spice"
@@ -20,10 +22,11 @@ STANDARD_CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_
 INPUT_WIDTHS = [6, 10, 14, 20]
 TAIL_WIDTHS = [4, 8, 12, 16]
 INPUT_UNITS = ["xinpa", "xinpb", "xinna", "xinnb"]
-PERIOD = 6.25e-9
+
+# 160 MHz clock with 50 ps edges and no breakpoints, as in the benches
+CLOCK = "bclock clockin 0 v={vddd}*0.5*(1 + tanh(44*sin(1.00531e9*(time - 1n))))"
 
 # plate drive: -1 mV, then +1 mV and -1 mV, so OUTP and OUTN each rise once
-CLOCK = "bclock clockin 0 v={vddd}*0.5*(1 + tanh(44*sin(1.00531e9*(time - 1n))))"
 STEPS = [
     "vbottomp bottomp 0 pwl(0 -0.5m 5n -0.5m 5.05n 0.5m 11.25n 0.5m 11.3n -0.5m)",
     "vbottomn bottomn 0 pwl(0 0.5m 5n 0.5m 5.05n -0.5m 11.25n -0.5m 11.3n 0.5m)",
@@ -184,8 +187,8 @@ def noise(process, temp, vdd, drain):
         "vinp inp 0 dc 0.9 ac 1",
         "binn inn 0 v=1.8 - v(inp)",
         pair,
-        f"vsensep drains sensep 0",
-        f"vsensen drains sensen 0",
+        "vsensep drains sensep 0",
+        "vsensen drains sensen 0",
         f"vdrains drains 0 {drain}",
         "hdiff out 0 poly(2) vsensen vsensep 0 1 -1",
         ".noise v(out) vinp dec 10 1e8 1e9",
@@ -232,9 +235,6 @@ def noise(process, temp, vdd, drain):
 
 def threshold():
     """Threshold of the p-channel latch pair at typical, from the gm/ID table."""
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import gmid
-
     return round(gmid.lookup("pfet_01v8", 0.15, 10)["vth"], 3)
 
 

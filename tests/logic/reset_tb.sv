@@ -126,6 +126,7 @@ module reset_tb;
     release_time = $realtime;
     scan_unknown(RUN_CYCLES, unknown);
     $display("after reset release: %0d unknown samples in %0d cycles, READY=%b", unknown, RUN_CYCLES, READY);
+    $display("unknown_outputs = %0d", unknown);
     record(unknown == 0, $sformatf("%0d unknown output samples after reset release", unknown));
     record(READY, "READY not raised within the run");
 

@@ -1,0 +1,22 @@
+# Bootstrapped sampling and first-stage DAC
+
+Each input side has one `noarc_bootstrap` cell. While TRACK is low its 0.5 pF boot capacitor charges to VDDA and VG is held at VSSA through a cascoded pull-down, so no device pair sees more than VDDA. When TRACK rises the capacitor is placed between VIN and VG, and VG drives the six sampling switches of that side in `noarc_cdac1`. Each sampling switch is 0.75 µm wide per unit of capacitance, so every branch has the same time constant.
+
+The top plates are held at VCM by two 32 µm LVT switches until TOP falls, which is the sampling instant. TRACK falls half a cycle later and the bottom plates go to VCM. Input and DAC steps therefore share the top-plate attenuation α.
+
+## Results
+
+| Figure | Value | Corner | Run |
+|---|---|---|---|
+| Tracking time constant, 20 mV step at 1.3 V | 0.13 ns | typical | `bootstrap` bench |
+| Boost VG - VIN at VIN = 1.3 V | 1.60 V | typical | `bootstrap` bench |
+| α with comparator 1 and the amplifier on the top plates | 0.921 | typical | `cdac1_step` bench |
+| 16-unit step against an equal sampled input step | 0.005 LSB | typical | `cdac1_step` bench |
+
+`make review` runs the same benches at the other corners and keeps the figures in `runs/review.txt`.
+
+## Design failures
+
+- Top-plate switch too weak at slow_cold. With 16 µm LVT switches the tracking time constant was 0.71 ns at ss, 1.71 V, -20 C, because the top-plate switch carries the whole tracking current with only 0.9 V of gate drive. The sampling switches were not the cause (three times their width changed nothing). The top-plate switches were doubled to 32 µm, which gives 0.39 ns at slow_cold.
+- Boot capacitor never charged in the first bench. A bench that held TRACK high from time zero showed a boost of only 0.8 V, because the capacitor charges only while TRACK is low. Every bench now holds TRACK low for the first 5 ns.
+- Large-signal step read as a time constant. A 0.4 V input step into 50 Ω asks for 8 mA, which the top-plate switch cannot sink, and the top plates rose to 1.2 V. The bench now uses a 20 mV step at the top of the input range.
