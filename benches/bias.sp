@@ -3,7 +3,8 @@
 * supplies and references through their source impedance
 VDDA VDDA_S 0 {vdd}
 VBIA VDDA_S VDDA_B 0
-RDDA VDDA_S VDDA 0.5
+VAMP VDDA_S VDDA_A 0
+RDDA VDDA_A VDDA 0.5
 VDDD VDDD 0 {vddd}
 VCMS VCM_S 0 0.9
 RCM VCM_S VCM 5
@@ -28,18 +29,21 @@ set num_threads=1
 * Gear integration: the trapezoidal rule leaves slowly decaying false bulk currents
 * in the kit PMOS after a gate step, which read as supply current.
 option method=gear
-save v(pd) v(vbn) i(vbia) v(vdda_s)
+save v(pd) v(vbn) i(vbia) i(vamp) v(vdda_s)
 tran 50p 1300n 0 100p
 
 * power-down current and the settled current
 meas tran ipd avg i(vbia) from=200n to=290n
+meas tran iapd avg i(vamp) from=200n to=290n
 meas tran ifin avg i(vbia) from=1100n to=1300n
 meas tran vsup avg v(vdda_s) from=1100n to=1300n
 meas tran vbnf avg v(vbn) from=1100n to=1300n
 let pd_current_na = ipd*1e9
 let bias_current_ua = ifin*1e6
 let bias_power_uw = ifin*vsup*1e6
+let amp_pd_current_na = iapd*1e9
 echo "pd_current_na = $&pd_current_na"
+echo "amp_pd_current_na = $&amp_pd_current_na"
 echo "bias_current_ua = $&bias_current_ua"
 echo "bias_power_uw = $&bias_power_uw"
 echo "vbn_v = $&vbnf"

@@ -3,6 +3,10 @@
 .param fclk=160e6
 .param tclk={1/fclk}
 
+* controller wait in cycles, and the start of the first converting period
+.param wake={fclk > 2e8 ? 224 : 112}
+.param trun={40n + (wake + 98.6) * tclk}
+
 * supplies ramp up, references through their source impedance
 VDDA VDDA_S 0 PWL(0 0 10n {vdd})
 RDDA VDDA_S VDDA 0.5
@@ -21,25 +25,27 @@ VRST RST_N 0 PWL(0 0 20n 0 20.05n {vddd})
 VPD PD 0 PWL(0 {vddd} 40n {vddd} 40.05n 0)
 
 * test mode 01 then 10 for the first two converting periods
-VT1 TEST1 0 PWL(0 0 {1394n} 0 {1394.05n} {vddd} {1494n} {vddd} {1494.05n} 0)
-VT0 TEST0 0 PWL(0 0 {1200n} 0 {1200.05n} {vddd} {1394n} {vddd} {1394.05n} 0)
+VT1 TEST1 0 PWL(0 0 {trun+8*tclk} 0 {trun+8*tclk+50p} {vddd} {trun+24*tclk} {vddd} {trun+24*tclk+50p} 0)
+VT0 TEST0 0 PWL(0 0 {trun-20*tclk} 0 {trun-20*tclk+50p} {vddd} {trun+8*tclk} {vddd} {trun+8*tclk+50p} 0)
 
-* six DC levels, each applied half a period before its sampling period
+* six DC levels, each applied 11.5 cycles before its sampling instant
 .param l1=-0.79 l2=-0.3988 l3=-0.0605 l4=0.2013 l5=0.5517 l6=0.79
-.param t1=1520n
-VIP INP_S 0 PWL(0 0.9 {t1} 0.9 {t1+1n} {0.9+l1/2} {t1+100n} {0.9+l1/2} {t1+101n} {0.9+l2/2}
-+ {t1+200n} {0.9+l2/2} {t1+201n} {0.9+l3/2} {t1+300n} {0.9+l3/2} {t1+301n} {0.9+l4/2}
-+ {t1+400n} {0.9+l4/2} {t1+401n} {0.9+l5/2} {t1+500n} {0.9+l5/2} {t1+501n} {0.9+l6/2})
-VIN INN_S 0 PWL(0 0.9 {t1} 0.9 {t1+1n} {0.9-l1/2} {t1+100n} {0.9-l1/2} {t1+101n} {0.9-l2/2}
-+ {t1+200n} {0.9-l2/2} {t1+201n} {0.9-l3/2} {t1+300n} {0.9-l3/2} {t1+301n} {0.9-l4/2}
-+ {t1+400n} {0.9-l4/2} {t1+401n} {0.9-l5/2} {t1+500n} {0.9-l5/2} {t1+501n} {0.9-l6/2})
+.param t1={trun+26*tclk}
+.param tp={16*tclk}
+VIP INP_S 0 PWL(0 0.9 {t1} 0.9 {t1+1n} {0.9+l1/2} {t1+1*tp} {0.9+l1/2} {t1+1*tp+1n} {0.9+l2/2}
++ {t1+2*tp} {0.9+l2/2} {t1+2*tp+1n} {0.9+l3/2} {t1+3*tp} {0.9+l3/2} {t1+3*tp+1n} {0.9+l4/2}
++ {t1+4*tp} {0.9+l4/2} {t1+4*tp+1n} {0.9+l5/2} {t1+5*tp} {0.9+l5/2} {t1+5*tp+1n} {0.9+l6/2})
+VIN INN_S 0 PWL(0 0.9 {t1} 0.9 {t1+1n} {0.9-l1/2} {t1+1*tp} {0.9-l1/2} {t1+1*tp+1n} {0.9-l2/2}
++ {t1+2*tp} {0.9-l2/2} {t1+2*tp+1n} {0.9-l3/2} {t1+3*tp} {0.9-l3/2} {t1+3*tp+1n} {0.9-l4/2}
++ {t1+4*tp} {0.9-l4/2} {t1+4*tp+1n} {0.9-l5/2} {t1+5*tp} {0.9-l5/2} {t1+5*tp+1n} {0.9-l6/2})
 RIP INP_S VINP 50
 RIN INN_S VINN 50
 
-* controller in Icarus, bit order as in rtl/noarc_ctrl_cosim.sv
-AIN [CLK RST_N PD TEST1 TEST0 CMP1 CMP2] [D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2] TO_DIGITAL
+* controller in Icarus, node order as in rtl/noarc_ctrl_cosim.sv; FAST picks the 224-cycle wait
+VFAST FAST 0 {fclk > 2e8 ? vddd : 0}
+AIN [FAST CLK RST_N PD TEST1 TEST0 CMP1 CMP2] [D_FAST D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2] TO_DIGITAL
 .model TO_DIGITAL adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-ACTRL [D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2]
+ACTRL [D_FAST D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2]
 + [D_DOUT9 D_DOUT8 D_DOUT7 D_DOUT6 D_DOUT5 D_DOUT4 D_DOUT3 D_DOUT2 D_DOUT1 D_DOUT0 D_DVALID
 + D_TRIM4 D_TRIM3 D_TRIM2 D_TRIM1 D_TRIM0 D_READY D_S1_TRACK D_S1_TOP
 + D_S1_UP4 D_S1_UP3 D_S1_UP2 D_S1_UP1 D_S1_UP0 D_S1_DN4 D_S1_DN3 D_S1_DN2 D_S1_DN1 D_S1_DN0
@@ -66,11 +72,16 @@ XCORE VDDA 0 VDDD 0 VINP VINN VREFP VREFN VCM PD S1_TRACK S1_TOP
 + S2_DN4 S2_DN3 S2_DN2 S2_DN1 S2_DN0 S2_HUP S2_HDN CMP2_CLK
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP1 CMP2 noarc_core
 
+* end of the run, just after the last figure it needs
+VEND DONE 0 PWL(0 0 {trun+138*tclk} 0 {trun+138*tclk+50p} {vddd})
+REND DONE 0 1meg
+
 .control
 set num_threads=1
-save DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY S1_TOP CLK
+save DONE DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY S1_TOP CLK
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VINP VINN xcore.aop xcore.aon VDDA_S i(VDDA)
-tran 0.25n 2250n
+stop when v(done) gt 0.9
+tran 0.25n 3u
 
 * clock period from the clock itself
 meas tran tedge1 when v(clk)=0.9 rise=10
@@ -114,7 +125,7 @@ repeat 8
     let bit = bit + 1
   end
   let codes[n] = code
-  let tstart = tvalid - 110n
+  let tstart = tvalid - 17.6 * tclk
   meas tran tsample when v(s1_top)=0.9 fall=1 td=$&tstart
   let vindiff = v(vinp) - v(vinn)
   meas tran vin find vindiff at=$&tsample
@@ -153,8 +164,8 @@ echo "max_error_lsb = $&worst"
 * VDDA power over the six conversions
 meas tran tfirst when v(dvalid)=0.9 rise=3
 let supply = -v(vdda_s) * i(VDDA)
-let tfrom = tfirst - 100n
-let tto = tfirst + 500n
+let tfrom = tfirst - 16 * tclk
+let tto = tfirst + 80 * tclk
 meas tran pavg avg supply from=$&tfrom to=$&tto
 let power = pavg * 1000
 echo "vdda_power_mw = $&power"

@@ -3,6 +3,10 @@
 .param fclk=160e6
 .param tclk={1/fclk}
 
+* controller wait in cycles, and the start of the first converting period
+.param wake={fclk > 2e8 ? 224 : 112}
+.param trun={40n + (wake + 98.6) * tclk}
+
 * supplies ramp up, references through their source impedance
 VDDA VDDA_S 0 PWL(0 0 10n {vdd})
 RDDA VDDA_S VDDA 0.5
@@ -18,7 +22,7 @@ RCM VCM_S VCM 5
 * clock with 50 ps edges, reset, power-down release and power-down again in cycle 8 of the second converting period
 VCLK CLK 0 PULSE(0 {vddd} 0 50p 50p {tclk/2-50p} {tclk})
 VRST RST_N 0 PWL(0 0 20n 0 20.05n {vddd})
-VPD PD 0 PWL(0 {vddd} 40n {vddd} 40.05n 0 1510n 0 1510.05n {vddd})
+VPD PD 0 PWL(0 {vddd} 40n {vddd} 40.05n 0 {trun+24.5*tclk} 0 {trun+24.5*tclk+50p} {vddd})
 
 * normal conversion throughout
 VT1 TEST1 0 0
@@ -30,10 +34,11 @@ VIN INN_S 0 0.75
 RIP INP_S VINP 50
 RIN INN_S VINN 50
 
-* controller in Icarus, bit order as in rtl/noarc_ctrl_cosim.sv
-AIN [CLK RST_N PD TEST1 TEST0 CMP1 CMP2] [D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2] TO_DIGITAL
+* controller in Icarus, node order as in rtl/noarc_ctrl_cosim.sv; FAST picks the 224-cycle wait
+VFAST FAST 0 {fclk > 2e8 ? vddd : 0}
+AIN [FAST CLK RST_N PD TEST1 TEST0 CMP1 CMP2] [D_FAST D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2] TO_DIGITAL
 .model TO_DIGITAL adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
-ACTRL [D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2]
+ACTRL [D_FAST D_CLK D_RST_N D_PD D_TEST1 D_TEST0 D_CMP1 D_CMP2]
 + [D_DOUT9 D_DOUT8 D_DOUT7 D_DOUT6 D_DOUT5 D_DOUT4 D_DOUT3 D_DOUT2 D_DOUT1 D_DOUT0 D_DVALID
 + D_TRIM4 D_TRIM3 D_TRIM2 D_TRIM1 D_TRIM0 D_READY D_S1_TRACK D_S1_TOP
 + D_S1_UP4 D_S1_UP3 D_S1_UP2 D_S1_UP1 D_S1_UP0 D_S1_DN4 D_S1_DN3 D_S1_DN2 D_S1_DN1 D_S1_DN0
@@ -60,17 +65,25 @@ XCORE VDDA 0 VDDD 0 VINP VINN VREFP VREFN VCM PD S1_TRACK S1_TOP
 + S2_DN4 S2_DN3 S2_DN2 S2_DN1 S2_DN0 S2_HUP S2_HDN CMP2_CLK
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP1 CMP2 noarc_core
 
+* end of the run, just after the last figure it needs
+VEND DONE 0 PWL(0 0 {trun+24.5*tclk+400n} 0 {trun+24.5*tclk+400n+50p} {vddd})
+REND DONE 0 1meg
+
 .control
 set num_threads=1
-save READY DVALID PD VDDA_S i(VDDA)
-tran 0.25n 1900n
+save DONE READY DVALID PD VDDA_S i(VDDA)
+stop when v(done) gt 0.9
+tran 0.25n 3u
 
 * a code came out before power-down
 meas tran tready when v(ready)=0.9 rise=1
 meas tran tvalid when v(dvalid)=0.9 rise=1
 
 * supply current after 200 ns in power-down
-meas tran idda avg i(VDDA) from=1700n to=1900n
+meas tran tpd when v(pd)=0.9 rise=1
+let tfrom = tpd + 200n
+let tto = tpd + 400n
+meas tran idda avg i(VDDA) from=$&tfrom to=$&tto
 let idd = -idda * 1e6
 echo "idd_ua = $&idd"
 .endc

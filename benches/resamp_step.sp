@@ -221,7 +221,7 @@ meas tran vi0 find vi at=796n
 let gain = (vo1 - vo0)/(vi1 - vi0)
 echo "gain = $&gain"
 
-* share of the settled step reached at the end of the real 18.75 ns window
+* gain at the end of the real 18.75 ns window, which the trim search sees
 meas tran vtw find vt at=955n
 let window_gain = (vtw - vt0)/(vi1 - vi0)
 echo "window_gain = $&window_gain"

@@ -2,8 +2,9 @@
 
 * one side of one bit: LO to VREFN, HI to VREFP, else VCM
 .subckt noarc_cdac2_side BOT LO HI VREFP VREFN VCM VDDA VSSA units=1
-.param wn = {max(0.42, 0.1*units)}
-.param wp = {max(0.42, 0.2*units)}
+* switch widths carry the sampling current at slow_cold, where 0.9 V is near both thresholds
+.param wn = {max(0.42, 0.2*units)}
+.param wp = {max(0.42, 0.4*units)}
 
 * VCM select is NOR(LO, HI)
 XL1 NA LO VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,19 +19,20 @@ XL8 HIB HI VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 * reference switches
 XRN BOT LO VREFN VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XRP BOT HIB VREFP VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XCN BOT SELM VCM VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XCN BOT SELM VCM VSSA sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XCP BOT SELMB VCM VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends noarc_cdac2_side
 
 .subckt noarc_cdac2 INP INN SAMP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 HUP HDN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TOPP TOPN VREFP VREFN VCM VDDA VSSA
 
 * sampling gates, CMOS for a 0.5 V to 1.3 V output swing
-XSI SAMPB SAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSJ SAMPB SAMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSNP TOPP SAMP INP VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPP TOPP SAMPB INP VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSNN TOPN SAMP INN VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSPN TOPN SAMPB INN VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSI SAMPB SAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSJ SAMPB SAMP VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT n-half because its gate drive at slow_cold is only 0.8 V
+XSNP TOPP SAMP INP VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPP TOPP SAMPB INP VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSNN TOPN SAMP INN VSSA sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSPN TOPN SAMPB INN VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * bit switches; UP lowers TOPP - TOPN
 XP4 B4P UP4 DN4 VREFP VREFN VCM VDDA VSSA noarc_cdac2_side units=16
@@ -114,7 +116,7 @@ XC0N0 TOPN B0N sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCTN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 
 * attenuation units to VCM
-* Ten units with comparator 2 and the parasitics set C_T to 48 units at trim code 0, so G from 6 to 10 lands within codes 2 to 29.
+* Eight units with comparator 2 and the parasitics set C_T to 48 units at trim code 0, so G from 6 to 10 lands within codes 2 to 29.
 XCAP0 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP1 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP2 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
@@ -123,8 +125,6 @@ XCAP4 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP5 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP6 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAP7 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XCAP8 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XCAP9 TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN0 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN1 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN2 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
@@ -133,8 +133,6 @@ XCAN4 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN5 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN6 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN7 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XCAN8 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
-XCAN9 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 
 * trim array, 1.45 um x 1.45 um each, 2^k of them for TRIMk, a step of 1.37 units
 XT0P0 TOPP T0P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
@@ -200,17 +198,39 @@ XT4N13 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 XT4N14 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 XT4N15 TOPN T4N sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 
-* trim switches; an open switch leaves its bottom plates floating
-XTS0P T0P TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTS1P T1P TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTS2P T2P TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTS3P T3P TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTS4P T4P TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTS0N T0N TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTS1N T1N TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTS2N T2N TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTS3N T3N TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTS4N T4N TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim switch drives
+XTI0 TRIMB0 TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTJ0 TRIMB0 TRIM0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTI1 TRIMB1 TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTJ1 TRIMB1 TRIM1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTI2 TRIMB2 TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTJ2 TRIMB2 TRIM2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTI3 TRIMB3 TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTJ3 TRIMB3 TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTI4 TRIMB4 TRIM4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XTJ4 TRIMB4 TRIM4 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* trim switches, CMOS so they conduct at VCM on every corner; an open one leaves its plates floating
+XTS0P T0P TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTQ0P T0P TRIMB0 VCM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS1P T1P TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTQ1P T1P TRIMB1 VCM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS2P T2P TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTQ2P T2P TRIMB2 VCM VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS3P T3P TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTQ3P T3P TRIMB3 VCM VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS4P T4P TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQ4P T4P TRIMB4 VCM VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTS0N T0N TRIM0 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTQ0N T0N TRIMB0 VCM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS1N T1N TRIM1 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTQ1N T1N TRIMB1 VCM VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS2N T2N TRIM2 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTQ2N T2N TRIMB2 VCM VDDA sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTS3N T3N TRIM3 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTQ3N T3N TRIMB3 VCM VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS4N T4N TRIM4 VCM VSSA sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTQ4N T4N TRIMB4 VCM VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads: top plate routing to comparator 2
 CWTP TOPP VSSA 6f

@@ -9,16 +9,19 @@ XCI CMFBB CMFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XCJ CMFBB CMFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, two units a side
-* lvt at L 0.25, 4 um units: gm/ID 13, 11 uA/um, 88 uA a side, Cgg 14 fF a side
-XPA OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNB OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, 8 um x 0.6 um units: gm/ID 12.5 at 5.5 uA/um (between the L 0.5 and L 1 rows),
+* 88 uA a side, Cgg 58 fF a side; 9.6 um2 a side gives 2.5 mV offset sigma (5.46 mV um a device)
+XPA OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB OUTN INP TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNA OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB OUTP INN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Miller neutralization: each gate also sees its own-phase output through about 6 fF,
-* which cancels most of Cgd x (1 + A) and takes the input from 85 fF to 25 fF
-XNP INP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
-XNN INN OUTN sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75
+* Miller neutralization: each gate also sees its own-phase output through about 7.6 fF,
+* which cancels most of Cgd x (1 + A). It stays short of Cgd at every corner, because
+* the MIM and overlap capacitances move apart, and an excess makes the floating top
+* plates grow during the window.
+XNP INP OUTP sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+XNN INN OUTN sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 
 * tail, gate on the common-mode node
 * gm/ID 13 (L 0.5, 4.7 uA/um) at 180 uA

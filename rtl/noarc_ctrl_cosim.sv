@@ -7,22 +7,23 @@
 //
 // | Input node | Signal |    | Output node | Signal    |    | Output node | Signal    |
 // |------------|--------|----|-------------|-----------|----|-------------|-----------|
-// | 1          | CLK    |    | 1 to 10     | DOUT9..0  |    | 30          | CMP1_CLK  |
-// | 2          | RST_N  |    | 11          | DVALID    |    | 31          | AMP_RST   |
-// | 3          | PD     |    | 12 to 16    | TRIM4..0  |    | 32          | AMP_CMFB  |
-// | 4          | TEST1  |    | 17          | READY     |    | 33          | S2_SAMP   |
-// | 5          | TEST0  |    | 18          | S1_TRACK  |    | 34 to 38    | S2_UP4..0 |
-// | 6          | CMP1   |    | 19          | S1_TOP    |    | 39 to 43    | S2_DN4..0 |
-// | 7          | CMP2   |    | 20 to 24    | S1_UP4..0 |    | 44          | S2_HUP    |
-// |            |        |    | 25 to 29    | S1_DN4..0 |    | 45          | S2_HDN    |
+// | 1          | FAST   |    | 1 to 10     | DOUT9..0  |    | 30          | CMP1_CLK  |
+// | 2          | CLK    |    | 11          | DVALID    |    | 31          | AMP_RST   |
+// | 3          | RST_N  |    | 12 to 16    | TRIM4..0  |    | 32          | AMP_CMFB  |
+// | 4          | PD     |    | 17          | READY     |    | 33          | S2_SAMP   |
+// | 5          | TEST1  |    | 18          | S1_TRACK  |    | 34 to 38    | S2_UP4..0 |
+// | 6          | TEST0  |    | 19          | S1_TOP    |    | 39 to 43    | S2_DN4..0 |
+// | 7          | CMP1   |    | 20 to 24    | S1_UP4..0 |    | 44          | S2_HUP    |
+// | 8          | CMP2   |    | 25 to 29    | S1_DN4..0 |    | 45          | S2_HDN    |
 // |            |        |    |             |           |    | 46          | CMP2_CLK  |
+//
+// FAST is a bench strap, not a product pin. It selects the build with the
+// 224-cycle wait for a 320 MHz clock in place of the 112-cycle one.
 
 `timescale 1ns/1ps
 
-module noarc_ctrl_cosim #(
-    parameter int WAKE_CYCLES = 112
-) (
-    input  logic [6:0]  digital_in,
+module noarc_ctrl_cosim (
+    input  logic [7:0]  digital_in,
     output logic [16:0] status_out,
     output logic [28:0] control_out
 );
@@ -30,11 +31,31 @@ module noarc_ctrl_cosim #(
   // Read an unknown input as 0. An adc_bridge gives x while its input is
   // between in_low and in_high, and Icarus takes both 0 to x and x to 1 as a
   // rising edge, so an unfiltered clock could count one edge twice.
-  logic [6:0] inputs;
+  logic [7:0] inputs;
 
   always_comb
-    for (int index = 0; index < 7; index++)
+    for (int index = 0; index < 8; index++)
       inputs[index] = digital_in[index] === 1'b1;
+
+  // One build for each clock rate
+  logic [16:0] status_slow, status_fast;
+  logic [28:0] control_slow, control_fast;
+
+  noarc_ctrl_cosim_build #(.WAKE_CYCLES(112)) slow (.inputs(inputs[6:0]), .status(status_slow), .control(control_slow));
+  noarc_ctrl_cosim_build #(.WAKE_CYCLES(224)) fast (.inputs(inputs[6:0]), .status(status_fast), .control(control_fast));
+
+  assign status_out  = inputs[7] ? status_fast : status_slow;
+  assign control_out = inputs[7] ? control_fast : control_slow;
+
+endmodule
+
+module noarc_ctrl_cosim_build #(
+    parameter int WAKE_CYCLES = 112
+) (
+    input  logic [6:0]  inputs,
+    output logic [16:0] status,
+    output logic [28:0] control
+);
 
   noarc_ctrl #(.WAKE_CYCLES(WAKE_CYCLES)) controller (
       .CLK      (inputs[6]),
@@ -43,23 +64,23 @@ module noarc_ctrl_cosim #(
       .TEST     (inputs[3:2]),
       .CMP1     (inputs[1]),
       .CMP2     (inputs[0]),
-      .DOUT     (status_out[16:7]),
-      .DVALID   (status_out[6]),
-      .TRIM     (status_out[5:1]),
-      .READY    (status_out[0]),
-      .S1_TRACK (control_out[28]),
-      .S1_TOP   (control_out[27]),
-      .S1_UP    (control_out[26:22]),
-      .S1_DN    (control_out[21:17]),
-      .CMP1_CLK (control_out[16]),
-      .AMP_RST  (control_out[15]),
-      .AMP_CMFB (control_out[14]),
-      .S2_SAMP  (control_out[13]),
-      .S2_UP    (control_out[12:8]),
-      .S2_DN    (control_out[7:3]),
-      .S2_HUP   (control_out[2]),
-      .S2_HDN   (control_out[1]),
-      .CMP2_CLK (control_out[0])
+      .DOUT     (status[16:7]),
+      .DVALID   (status[6]),
+      .TRIM     (status[5:1]),
+      .READY    (status[0]),
+      .S1_TRACK (control[28]),
+      .S1_TOP   (control[27]),
+      .S1_UP    (control[26:22]),
+      .S1_DN    (control[21:17]),
+      .CMP1_CLK (control[16]),
+      .AMP_RST  (control[15]),
+      .AMP_CMFB (control[14]),
+      .S2_SAMP  (control[13]),
+      .S2_UP    (control[12:8]),
+      .S2_DN    (control[7:3]),
+      .S2_HUP   (control[2]),
+      .S2_HDN   (control[1]),
+      .CMP2_CLK (control[0])
   );
 
 endmodule
