@@ -83,12 +83,14 @@ module noarc_ctrl #(
     handover = cycle == 15 && late;
 
     // Stage 1 tracking and top plates
+    // The top plates are tied to VCM through the wake-up wait too, so the
+    // amplifier's inputs sit at their working level while its CMFB settles.
     if (handover) begin
       levels[TRACK] = upcoming == CONVERT;
-      levels[TOP]   = is_run(upcoming) || upcoming == FLUSH;
+      levels[TOP]   = is_run(upcoming) || upcoming == FLUSH || upcoming == WAIT;
     end else begin
       levels[TRACK] = kind == CONVERT && cycle <= 5;
-      levels[TOP]   = (is_run(kind) && (cycle <= 4 || (cycle == 5 && !late))) || kind == FLUSH;
+      levels[TOP]   = (is_run(kind) && (cycle <= 4 || (cycle == 5 && !late))) || kind == FLUSH || kind == WAIT;
     end
 
     // Stage 1 DAC
