@@ -17,9 +17,9 @@ VIN INN_S 0 PWL(0 0.9 45n 0.9 46n 0.7)
 RIP INP_S VINP 50
 RIN INN_S VINN 50
 
-* controls through kit buffers, 50 ps edges
+* controls through kit buffers, 50 ps edges; TRACK falls half a cycle after TOP, as the controller drives them
 VTOP TOP_S 0 PWL(0 {vddd} 20n {vddd} 20.05n 0 48n 0 48.05n {vddd} 70n {vddd} 70.05n 0)
-VTRK TRK_S 0 PWL(0 {vddd} 21n {vddd} 21.05n 0 48n 0 48.05n {vddd} 71n {vddd} 71.05n 0)
+VTRK TRK_S 0 PWL(0 {vddd} 23.125n {vddd} 23.175n 0 48n 0 48.05n {vddd} 73.125n {vddd} 73.175n 0)
 VUP4 UP4_S 0 PWL(0 0 30n 0 30.05n {vddd} 45n {vddd} 45.05n 0)
 XBTOP TOP_S 0 0 VDDD VDDD TOP sky130_fd_sc_hd__buf_2
 XBTRK TRK_S 0 0 VDDD VDDD TRACK sky130_fd_sc_hd__buf_2
@@ -30,7 +30,7 @@ XBSP VINP TRACK VGP VDDA 0 noarc_bootstrap
 XBSN VINN TRACK VGN VDDA 0 noarc_bootstrap
 XDAC VINP VINN VGP VGN TRACK TOP UP4 0 0 0 0 0 0 0 0 0 TOPP TOPN VREFP VREFN VCM VDDA 0 noarc_cdac1
 XCMP TOPN TOPP 0 C1P C1N VDDA 0 noarc_comparator
-XAMP TOPN TOPP AOP AON VDDA 0 VCM VBN VDDA VDDA 0 noarc_resamp
+XAMP TOPN TOPP AOP AON VDDA 0 VCM VBN 0 VDDA 0 noarc_resamp
 VBN VBN 0 0
 
 .control

@@ -19,9 +19,9 @@ VIN INN_S 0 {0.9 - vin/2}
 RIP INP_S VINP 50
 RIN INN_S VINN 50
 
-* sampling, then the forced code applied at 24 ns
+* sampling with TRACK half a cycle after TOP, then the forced code applied at 24 ns
 VTOP TOP_S 0 PWL(0 {vddd} 20n {vddd} 20.05n 0)
-VTRK TRK_S 0 PWL(0 0 2n 0 2.05n {vddd} 21n {vddd} 21.05n 0)
+VTRK TRK_S 0 PWL(0 0 2n 0 2.05n {vddd} 23.125n {vddd} 23.175n 0)
 VU4 U4_S 0 PWL(0 0 24n 0 24.05n {b4*vddd})
 VU3 U3_S 0 PWL(0 0 24n 0 24.05n {b3*vddd})
 VU2 U2_S 0 PWL(0 0 24n 0 24.05n {b2*vddd})

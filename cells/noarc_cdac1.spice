@@ -3,6 +3,7 @@
 * one bit of switches, both sides; units = capacitor weight
 .subckt noarc_cdac1_slice BOTP BOTN VINP VINN VGP VGN TRACK UP DN VREFP VREFN VCM VDDA VSSA units=1
 * reference switches settle a 16-unit step well inside half a cycle
+* The VCM switch's n-half is LVT, because at slow_cold 0.9 V barely turns on a standard device.
 .param wn = {max(0.42, 0.25*units)}
 .param wp = {max(0.42, 0.5*units)}
 * sampling switch 0.75 um a unit, so every branch has the same Ron C
@@ -28,14 +29,14 @@ XL12 DNB DN VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XSP BOTP VGP VINP VSSA sky130_fd_pr__nfet_01v8 W={ws} L=0.15 ad={0.29*ws} as={0.29*ws} pd={2*ws+0.58} ps={2*ws+0.58}
 XRPP BOTP UPB VREFP VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XRNP BOTP DN VREFN VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XCNP BOTP SELM VCM VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XCNP BOTP SELM VCM VSSA sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XCPP BOTP SELMB VCM VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 
 * N side: UP drops the bottom plate to VREFN
 XSN BOTN VGN VINN VSSA sky130_fd_pr__nfet_01v8 W={ws} L=0.15 ad={0.29*ws} as={0.29*ws} pd={2*ws+0.58} ps={2*ws+0.58}
 XRPN BOTN DNB VREFP VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XRNN BOTN UP VREFN VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XCNN BOTN SELM VCM VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XCNN BOTN SELM VCM VSSA sky130_fd_pr__nfet_01v8_lvt W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XCPN BOTN SELMB VCM VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends noarc_cdac1_slice
 

@@ -123,7 +123,10 @@ module noarc_ctrl #(
     end
 
     // Stage 2 sampling
-    levels[SAMP] = (kind != WAIT && kind != FLUSH && cycle >= 11 && cycle <= 14) ||
+    // Through the wait and the flush the stage-2 top plates follow the reset
+    // amplifier, so they hold no stale charge when the first window opens.
+    levels[SAMP] = kind == WAIT || kind == FLUSH ||
+                   (cycle >= 11 && cycle <= 14) ||
                    (kind == SEARCH && ((cycle == 0 && late) || (cycle >= 1 && cycle <= 3)));
 
     // Stage 2 comparator

@@ -22,7 +22,26 @@ noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for 
 | Block notes | `doc/` | interface, design review, one note a block |
 | Layout, model, datasheet | | not yet built, listed in `signoff/pending` |
 
-RESULTS
+## Results
+
+Every figure below is from the schematics with estimated wire loads, simulated by `signoff run signoff/noarc.toml` on 2026-12-20 (report in `build/signoff/noarc/report.json`, 16 minutes on 8 cores). No block is drawn yet, and the real-number model does not exist yet, so the rows judged on the model are not measured.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Comparator decision time at 1 mV (ns) | ≤ 2 | | 0.79 (-20 C), 0.71 (85 C) | | met on the schematic, layout still to come |
+| Comparator 1 offset sigma, 40 samples (mV) | ≤ 5 | 2.76 | | | met |
+| Calibration step, TEST 01 code minus TEST 10 code | 31 to 33 | 31 | 31 | 31 | met |
+| Power-down VDDA current (µA) | ≤ 2 | | | 1.84 | met |
+| VDDA power at 10 MS/s (mW) | ≤ 1.0 | 0.40 | | | met |
+| Worst code error at six DC levels (LSB) | ≤ 2 typical, ≤ 3 | 1 | 1 | 0 | met |
+| CMFB phase margin (deg) | ≥ 60 | 117 | 112 | 115 | met |
+| Bias start-up (ns) | ≤ 500 | 69 | 75 | 60 | met |
+| Controller outputs unknown after reset | 0 | 0 | | | met |
+| Wake-up (µs), SNDR (dB), model agreement | | | | | not measured, model not built |
+| Controller bench around the model, flow violations and slack | | | | | not measured, not built |
+| 20 MS/s at 320 MHz, worst code error (LSB, stretch) | ≤ 2 | 1 | | | met |
+
+The converter bench also prints the trim code that calibration selects (7, 6 and 12 at typical, slow_cold and fast_hot). One run of it simulates 2.2 µs: wake-up, calibration, both test modes and six conversions. It takes 8.7 minutes alone on one core at typical and up to 17.5 minutes with other runs beside it, so its bench allows 40 minutes.
 
 ## Use
 

@@ -4,7 +4,7 @@
 
 | Kind | Set when | Work |
 |---|---|---|
-| WAIT | from reset release, for WAKE_CYCLES rounded up to whole periods | amplifier reset, CMFB refreshed every cycle |
+| WAIT | from reset release, for WAKE_CYCLES rounded up to whole periods | amplifier reset, CMFB refreshed every cycle, first-stage top plates tied to VCM |
 | FLUSH | after the wait, one period | first-stage top plates tied to VCM |
 | SEARCH | five periods | one trim bit each, TRIM4 first |
 | CONVERT | TEST = 00 or 11 after the search | normal conversion, corrected DOUT |
@@ -118,3 +118,4 @@ The OpenROAD flow and static timing were not run here.
 | Icarus warned that constant selects in always_comb are not fully supported | Bit selects of vectors inside always_comb | The selects were moved to continuous assigns |
 | reset_tb found unknown outputs at time zero with RST_N low | A reset low from time zero has no falling edge in Icarus, so the flops clear only at the first clock edge | The reset test checks the outputs after the first clock edge in reset |
 | search_tb listed a hazard text for a case with no hazard | The model kept the last hazard text from an earlier case | The testbench clears it at the start of every case |
+| The amplifier's output common mode was 85 mV from VCM at the first search window in the slow_cold converter run, against a few millivolts in the amplifier's own wake-up bench | The first-stage top plates, which are the amplifier's inputs, floated through the wake-up wait, so the CMFB settled around a wrong input level and had only the flush period to recover | TOP is high through the whole wait |
