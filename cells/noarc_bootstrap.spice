@@ -7,7 +7,7 @@ XMIP TRACKB TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 p
 XMIN TRACKB TRACK VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * boot capacitor
-* 0.5 pF against about 50 fF on VG keeps the boost near 1.6 V (1.61 V measured at typical)
+* 0.5 pF against about 50 fF on VG keeps the boost near 1.6 V (1.60 V in the bootstrap bench at typical)
 XCB TOP BOT sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * recharge top plate to VDDA while VG is low; n-well rides on TOP

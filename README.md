@@ -24,13 +24,13 @@ noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for 
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, simulated by `signoff run signoff/noarc.toml` on 2026-12-20 (report in `build/signoff/noarc/report.json`, 16 minutes on 8 cores). No block is drawn yet, and the real-number model does not exist yet, so the rows judged on the model are not measured.
+Every figure below is from the schematics with estimated wire loads, simulated by `signoff run signoff/noarc.toml` on 2026-12-20 at 19:12 UTC on the commit that added this table's figures (report in `build/signoff/noarc/report.json`, 16.8 minutes on 8 cores). No block is drawn yet, and the real-number model does not exist yet, so the rows judged on the model are not measured.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Comparator decision time at 1 mV (ns) | ≤ 2 | | 0.79 (-20 C), 0.71 (85 C) | | met on the schematic, layout still to come |
 | Comparator 1 offset sigma, 40 samples (mV) | ≤ 5 | 2.76 | | | met |
-| Calibration step, TEST 01 code minus TEST 10 code | 31 to 33 | 31 | 31 | 31 | met |
+| Calibration step, TEST 01 code minus TEST 10 code | 31 to 33 | 31 | 33 | 31 | met |
 | Power-down VDDA current (µA) | ≤ 2 | | | 1.84 | met |
 | VDDA power at 10 MS/s (mW) | ≤ 1.0 | 0.40 | | | met |
 | Worst code error at six DC levels (LSB) | ≤ 2 typical, ≤ 3 | 1 | 1 | 0 | met |
@@ -41,7 +41,9 @@ Every figure below is from the schematics with estimated wire loads, simulated b
 | Controller bench around the model, flow violations and slack | | | | | not measured, not built |
 | 20 MS/s at 320 MHz, worst code error (LSB, stretch) | ≤ 2 | 1 | | | met |
 
-The converter bench also prints the trim code that calibration selects (7, 6 and 12 at typical, slow_cold and fast_hot). One run of it simulates 2.2 µs: wake-up, calibration, both test modes and six conversions. It takes 8.7 minutes alone on one core at typical and up to 17.5 minutes with other runs beside it, so its bench allows 40 minutes.
+The converter bench also prints the trim code that calibration selects (7, 9 and 12 at typical, slow_cold and fast_hot) and the amplifier's output common mode at the end of the first search window's reset (0.6, 18.8 and 13.9 mV from VCM). One run of it simulates 2.2 µs: wake-up, calibration, both test modes and six conversions. It takes 8.7 minutes alone on one core at typical and up to 17.5 minutes with other runs beside it, so its bench allows 40 minutes.
+
+The design review benches (`make review`) keep their figures in `runs/review.txt`, and each block's note in `doc/notes/` gives its own figures and the failures met while it was designed. Figures not met yet, and parts not built yet, are listed in `signoff/pending`.
 
 ## Use
 

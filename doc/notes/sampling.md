@@ -6,14 +6,14 @@ The top plates are held at VCM by two 32 µm LVT switches until TOP falls, which
 
 ## Results
 
-| Figure | Value | Corner | Run |
+| Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| Tracking time constant, 20 mV step at 1.3 V | 0.13 ns | typical | `bootstrap` bench |
-| Boost VG - VIN at VIN = 1.3 V | 1.60 V | typical | `bootstrap` bench |
-| α with comparator 1 and the amplifier on the top plates | 0.921 | typical | `cdac1_step` bench |
-| 16-unit step against an equal sampled input step | 0.005 LSB | typical | `cdac1_step` bench |
+| Tracking time constant, 20 mV step at 1.3 V (ns) | 0.13 | 0.39 | |
+| Boost VG - VIN at VIN = 1.3 V (V) | 1.60 | 1.54 | |
+| α with comparator 1 and the amplifier on the top plates | | 0.905 | 0.877 |
+| 16-unit step against an equal sampled input step (LSB) | | 0.30 | 0.012 |
 
-`make review` runs the same benches at the other corners and keeps the figures in `runs/review.txt`.
+The figures come from the `bootstrap` and `cdac1_step` benches as `make review` runs them, kept in `runs/review.txt`.
 
 ## Design failures
 
