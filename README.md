@@ -24,7 +24,7 @@ noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for 
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, simulated by `signoff run signoff/noarc.toml` on 2026-12-20 at 19:12 UTC on the commit that added this table's figures (report in `build/signoff/noarc/report.json`, 16.8 minutes on 8 cores). No block is drawn yet, and the real-number model does not exist yet, so the rows judged on the model are not measured.
+Every figure below is from the schematics with estimated wire loads, simulated by `signoff run signoff/noarc.toml` on 2026-12-20 at 19:12 UTC at commit eb9e5e2 (report in `build/signoff/noarc/report.json`, 16.8 minutes on 8 cores). No block is drawn yet, and the real-number model does not exist yet, so the rows judged on the model are not measured.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
