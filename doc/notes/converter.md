@@ -1,6 +1,6 @@
 # Converter bench
 
-`benches/converter.sp` runs the whole core with the controller from power-down release through calibration, two test periods and six conversions, 2.25 µs in all. The controller runs in Icarus through d_cosim, and every bridge has its delay and edge set. The figures are read at each DVALID, and the ideal code comes from the differential input at the pins at the instant TOP falls.
+`benches/converter.sp` runs the whole core with the controller from power-down release through calibration, two test periods and six conversions, about 2.2 µs at 160 MHz. Every edge of the stimulus is placed in clock cycles from power-down release, so the same deck runs at 320 MHz, where a bench strap (FAST) selects the controller build with the 224-cycle wait. The run ends on a `stop when` condition just after the last code. The controller runs in Icarus through d_cosim, and every bridge has its delay and edge set. The figures are read at each DVALID, and the ideal code comes from the differential input at the pins at the instant TOP falls.
 
 ## Design failures
 
@@ -9,3 +9,4 @@
 - Control lines read as redirects. In the `.control` block a `>` is an output redirect, so comparisons are written with `gt`.
 - A 0.1 ns maximum step made the typical run take 23 minutes with a second run beside it. A 0.25 ns step gave the same codes in 8.7 minutes alone.
 - Test-mode naming. TEST 01 puts the first-stage DAC below mid-scale, so its residue and its stage-2 code are the high ones (47 at typical against 16 for TEST 10). The bench first named them the other way round and printed a step of -31.
+- Run length lost in preparation. A `.tran` line with a parameter expression outside the control block did not reach the simulator, which reported an unknown `.run` command. The run length now comes from a `stop when` on a step source placed at the end time.
