@@ -134,7 +134,7 @@ XCAN5 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN6 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 XCAN7 TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=1.2 L=1.2
 
-* trim array, 1.45 um x 1.45 um each, 2^k of them for TRIMk, a step of 1.37 units
+* trim array, 1.45 um x 1.45 um each, 2^k of them for TRIMk, a step of 1.35 units (cdac2_ct bench)
 XT0P0 TOPP T0P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 XT1P0 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
 XT1P1 TOPP T1P sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45
