@@ -60,31 +60,7 @@ let nominal_ratio = bias_current_ua / nominal_ua
 echo "nominal_ua = $&nominal_ua"
 echo "nominal_ratio = $&nominal_ratio"
 
-* start-up: from the PD edge to the end of the last CMFB period whose average
-* current lies outside a 2% band around the final value; a bias that settles
-* outside 30% of the nominal current never started, and reads the whole run
-* The drawn amplifier couples every CMFB edge into PD, and the start-up
-* device's long gate turns that into supply current spikes of 1.6 times the
-* bias current, which cancel over a period, so whole periods are averaged.
-let half = vsup/2
-meas tran trel when v(pd)=half fall=1
-let period = 6.25n
-let tstart = 300n
-let tend = tstart + period
-let tlast = tstart
-while tend le 1300n
-  meas tran iper avg i(vbia) from=$&tstart to=$&tend
-  if abs(iper/ifin - 1) gt 0.02
-    let tlast = tend
-  end
-  let tstart = tend
-  let tend = tstart + period
-end
-let startup_ns = (tlast - trel)*1e9
-if abs(nominal_ratio - 1) gt 0.3
-  echo "bias current outside 30% of nominal"
-  let startup_ns = (1300n - trel)*1e9
-end
-echo "startup_ns = $&startup_ns"
+* start-up to a 2% band
+.include $ROOT/benches/measure/bias.inc
 .endc
 .end

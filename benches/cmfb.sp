@@ -64,16 +64,6 @@ let zcl = (v(outp) + v(outn))/2
 alter ckill = 1
 ac dec 40 1e6 1e10
 let zdead = (v(outp) + v(outn))/2
-let loop = zdead/ac1.zcl - 1
-let loop_mag = mag(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac dc_gain find loop_mag at=1e6
-meas ac unity_hz when loop_mag=1 fall=1
-meas ac phase_deg find loop_deg at=unity_hz
-let phase_margin_deg = 180 + phase_deg
-let unity_mhz = unity_hz/1e6
-echo "loop_gain_low = $&dc_gain"
-echo "unity_mhz = $&unity_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
+.include $ROOT/benches/measure/cmfb.inc
 .endc
 .end

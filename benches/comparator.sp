@@ -1,6 +1,7 @@
 noarc comparator decision time at 1 mV
 
-* supplies
+* supplies, and half the supply for the control-side measures
+.csparam threshold={vdd/2}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -34,15 +35,6 @@ xdut inp inn clk outp outn vdda 0 noarc_comparator
 xloadp outp 0 0 vddd vddd bufferp sky130_fd_sc_hd__buf_1
 xloadn outn 0 0 vddd vddd buffern sky130_fd_sc_hd__buf_1
 
-* decisions in cycles 1 (+), 2 (-) and 3 (+)
-.meas tran clock1 when v(clk)={vdd/2} rise=1 td=7n
-.meas tran outp1 when v(outp)={vdd/2} rise=1 td=7n
-.meas tran clock2 when v(clk)={vdd/2} rise=1 td=13.25n
-.meas tran outn2 when v(outn)={vdd/2} rise=1 td=13.25n
-.meas tran clock3 when v(clk)={vdd/2} rise=1 td=19.5n
-.meas tran outp3 when v(outp)={vdd/2} rise=1 td=19.5n
-.meas tran decision_ns param='1e9*max(max(outp1-clock1, outn2-clock2), outp3-clock3)'
-
 * input capacitance from the plate division of the first step
 * The plates hold -1 mV before the 2 mV step, so a share r of it gives 2r - 1 mV.
 .meas tran input1 find v(diff) at=7.2n
@@ -62,5 +54,16 @@ xloadn outn 0 0 vddd vddd buffern sky130_fd_sc_hd__buf_1
 
 .save v(clk) v(outp) v(outn) v(diff) i(vdda)
 .tran 2p 24n 0 10p
+
+.control
+run
+
+* decision time, the worst of three decisions
+.include $ROOT/benches/measure/comparator.inc
+
+* Stop here, because ngspice in batch mode would otherwise run the netlist again
+* for its .meas lines.
+quit
+.endc
 
 .end

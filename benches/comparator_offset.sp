@@ -29,10 +29,7 @@ xloadp outp 0 0 vddd vddd bufferp sky130_fd_sc_hd__buf_1
 xloadn outn 0 0 vddd vddd buffern sky130_fd_sc_hd__buf_1
 
 * offset from the first decision for INP
-* The first strobe that decides high lies between half a step and a whole step
-* above the threshold, so half a step is taken off.
-.meas tran flipinput find v(ramp) when v(outp)={vdd/2} rise=1 td=5n
-.meas tran offset_mv param='1e3*(flipinput - slope*3.125n)'
+.include $ROOT/benches/measure/comparator_offset.inc
 
 .save v(ramp) v(outp)
 .tran 25p 632n 0 25p

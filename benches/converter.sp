@@ -31,7 +31,8 @@ REND DONE 0 1meg
 .control
 set num_threads=1
 save DONE DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID READY S1_TOP CLK
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VINP VINN xcore.aop xcore.aon VDDA_S i(VDDA)
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VINP VINN xcore.aop xcore.aon VDDA_S i(VDDA) VDDD_S i(VDDD)
++ VREFP_S VREFN_S VCM_S i(VRP) i(VRN) i(VCMS)
 stop when v(done) gt 0.9
 tran 0.25n 3u
 
@@ -66,59 +67,7 @@ meas tran tfirstcode when v(dvalid)=0.9 rise=1
 let first_code_us = (tfirstcode - 40.05n) * 1e6
 echo "first_code_us = $&first_code_us"
 
-* codes at each DVALID; the first two are test-mode stage-2 codes
-let codes = vector(8)
-let ideal = vector(8)
-let vins = vector(8)
-let n = 0
-repeat 8
-  let k = n + 1
-  meas tran tvalid when v(dvalid)=0.9 rise=$&k
-  let tcode = tvalid + 2n
-  let code = 0
-  let weight = 1
-  let bit = 0
-  repeat 10
-    meas tran level find v(dout$&bit) at=$&tcode
-    let code = code + (level gt 0.9) * weight
-    let weight = weight * 2
-    let bit = bit + 1
-  end
-  let codes[n] = code
-  let tstart = tvalid - 17.6 * tclk
-  meas tran tsample when v(s1_top)=0.9 fall=1 td=$&tstart
-  let vindiff = v(vinp) - v(vinn)
-  meas tran vin find vindiff at=$&tsample
-  let tearly = tsample - 5n
-  meas tran vinearly find vindiff at=$&tearly
-  let vins[n] = vin
-  let ideal[n] = floor(512 + 1024 * vin / 1.6)
-  if abs(vin - vinearly) gt 1e-4
-    echo "input moved within 5 ns before sampling instant $&n"
-    let ideal[n] = -100
-  end
-  let n = n + 1
-end
-
-* calibration step; TEST 01 sets the DAC below mid-scale, so its residue is the positive one
-let plus = codes[0]
-let minus = codes[1]
-let step = plus - minus
-echo "code_minus = $&minus"
-echo "code_plus = $&plus"
-echo "code_step = $&step"
-
-* worst code error over the six levels
-let errors = abs(codes - ideal)
-let worst = 0
-let n = 2
-repeat 6
-  if errors[n] gt worst
-    let worst = errors[n]
-  end
-  let n = n + 1
-end
-echo "max_error_lsb = $&worst"
+.include $ROOT/benches/measure/converter_codes.inc
 
 * table for the reader, levels in volts
 echo "table: trim code $&trim, first code $&first_code_us us after power-down release"
@@ -133,13 +82,7 @@ repeat 6
   let n = n + 1
 end
 
-* VDDA power over the six conversions
-meas tran tfirst when v(dvalid)=0.9 rise=3
-let supply = -v(vdda_s) * i(VDDA)
-let tfrom = tfirst - 16 * tclk
-let tto = tfirst + 80 * tclk
-meas tran pavg avg supply from=$&tfrom to=$&tto
-let power = pavg * 1000
-echo "vdda_power_mw = $&power"
+* supply and reference power over the six conversions
+.include $ROOT/benches/measure/converter_power.inc
 .endc
 .end

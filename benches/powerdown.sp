@@ -32,11 +32,6 @@ meas tran tready when v(ready)=0.9 rise=1
 meas tran tvalid when v(dvalid)=0.9 rise=1
 
 * supply current after 200 ns in power-down
-meas tran tpd when v(pd)=0.9 rise=1
-let tfrom = tpd + 200n
-let tto = tpd + 400n
-meas tran idda avg i(VDDA) from=$&tfrom to=$&tto
-let idd = -idda * 1e6
-echo "idd_ua = $&idd"
+.include $ROOT/benches/measure/powerdown.inc
 .endc
 .end
