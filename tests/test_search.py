@@ -24,7 +24,7 @@ def listed_misses(path):
     return {line.strip() for line in lines if line.strip() and not line.startswith("#")}
 
 
-def run_bench(tmp_path, sources, name):
+def run_bench(tmp_path, sources, name, plusargs=()):
     binary = tmp_path / f"{name}.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
@@ -32,7 +32,7 @@ def run_bench(tmp_path, sources, name):
     )
     print(f"running {name}")
     result = subprocess.run(
-        ["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=900,
+        ["vvp", "-n", str(binary), *plusargs], capture_output=True, text=True, timeout=900,
     )
     print(result.stdout)
     return result.returncode, result.stdout
@@ -80,7 +80,9 @@ def test_check_run():
 
 def test_search(tmp_path):
     returncode, output = run_bench(
-        tmp_path, [CONTROLLER, LOGIC / "stage_model.sv", LOGIC / "search_tb.sv"], "search_tb"
+        tmp_path,
+        [CONTROLLER, LOGIC / "stage_model.sv", LOGIC / "protocol_monitor.sv", LOGIC / "search_tb.sv"],
+        "search_tb",
     )
     expected = listed_misses(CASES / "search_misses.txt")
     passed, failed = check_run(returncode, output, SEARCH_TOTAL, expected)

@@ -32,10 +32,8 @@ module search_tb;
 
   noarc_ctrl dut (.*);
 
-  noarc_stage_model model (
-      .S1_TRACK, .S1_TOP, .S1_UP, .S1_DN, .CMP1_CLK, .AMP_RST, .S2_SAMP, .S2_UP, .S2_DN,
-      .S2_HUP, .S2_HDN, .CMP2_CLK, .TRIM, .CMP1, .CMP2
-  );
+  noarc_stage_model model (.*);
+  noarc_protocol_monitor monitor (.*);
 
   always #HALF_PERIOD CLK = !CLK;
 
@@ -43,10 +41,6 @@ module search_tb;
   int failed = 0;
   real step_low, step_high;
   int difference_low, difference_high;
-
-  function automatic real total_cap(input int code);
-    return 48.0 + 1.35 * real'(code);
-  endfunction
 
   // Power down, set the model and wait for READY
   task automatic wake(input real gain, input real offset2, input real offset1, input logic [1:0] test,
@@ -58,8 +52,7 @@ module search_tb;
     TEST = test;
     PD = 1'b1;
     repeat (3) @(negedge CLK);
-    model.hazards = 0;
-    model.last_hazard = "";
+    monitor.clear();
     PD = 1'b0;
     ok = 1'b0;
     ready_cycles = 0;
@@ -118,18 +111,18 @@ module search_tb;
     TEST = 2'b10;
     next_code(ok_skip, code_skip, cycles);
     next_code(ok_minus, code_minus, cycles);
-    step = gain * total_cap(TRIM) / 16.0;
+    step = model.step_lsb2(TRIM);
     if (step < step_low) step_low = step;
     if (step > step_high) step_high = step;
     if (code_plus - code_minus < difference_low) difference_low = code_plus - code_minus;
     if (code_plus - code_minus > difference_high) difference_high = code_plus - code_minus;
-    record(ok && ok_plus && ok_skip && ok_minus && model.hazards == 0 &&
+    record(ok && ok_plus && ok_skip && ok_minus && monitor.hazards == 0 &&
            code_plus - code_minus >= 31 && code_plus - code_minus <= 33 &&
            step >= 32.0 - 0.85 && step <= 32.0 + 0.85,
            $sformatf("search G=%.2f offset=%+.2f", gain, offset_lsb),
            $sformatf("search G=%.2f offset=%+.2f LSB2 trim=%0d c+=%0d c-=%0d difference=%0d step=%.3f ready=%0b hazards=%0d %s",
                      gain, offset_lsb, TRIM, code_plus, code_minus, code_plus - code_minus, step, ok,
-                     model.hazards, model.last_hazard));
+                     monitor.hazards, monitor.last_hazard));
   endtask
 
   function automatic int ideal_code(input real vin);
@@ -145,15 +138,14 @@ module search_tb;
     bit ok_skip, ok;
     int code_skip, code, cycles, expected;
     model.vin = vin;
-    model.hazards = 0;
-    model.last_hazard = "";
+    monitor.clear();
     next_code(ok_skip, code_skip, cycles);
     next_code(ok, code, cycles);
     expected = ideal_code(vin);
-    record(ok_skip && ok && code - expected <= 1 && expected - code <= 1 && model.hazards == 0,
+    record(ok_skip && ok && code - expected <= 1 && expected - code <= 1 && monitor.hazards == 0,
            $sformatf("convert G=%.2f set=%0d vin=%+.4f", gain, set, vin),
            $sformatf("convert G=%.2f trim=%0d vin=%+.4f V code=%0d ideal=%0d hazards=%0d %s",
-                     gain, TRIM, vin, code, expected, model.hazards, model.last_hazard));
+                     gain, TRIM, vin, code, expected, monitor.hazards, monitor.last_hazard));
   endtask
 
   initial begin

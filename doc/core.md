@@ -58,8 +58,8 @@ PD high or RST_N low puts the controller at once into its reset state, which it 
 
 | Phase | Length | Controls |
 |---|---|---|
-| Wait | WAKE_CYCLES rounded up to whole periods (7 periods at 160 MHz, 14 at 320 MHz) | RST high, CMFB high in the first half of every cycle, TOP high, every other control low |
-| Flush | 1 period | TOP still high until N15 of the flush period, RST and CMFB as in the wait, TRACK, UP and DN low |
+| Wait | WAKE_CYCLES rounded up to whole periods (7 periods at 160 MHz, 14 at 320 MHz) | RST high, CMFB high in the first half of every cycle, TOP and SAMP high, every other control low |
+| Flush | 1 period | TOP still high until N15 of the flush period, RST, CMFB and SAMP as in the wait, TRACK, UP and DN low |
 | Search | 5 periods of 17 cycles | one trim bit each, TRIM4 first, edges below |
 | Conversion | from then on | READY high from P1 of the first period |
 

@@ -69,7 +69,9 @@ Start the deck with RST_N low or PD high for at least one rising edge. Icarus se
 
 ## Testbenches
 
-`tests/logic/stage_model.sv` is an ideal two-stage model in real numbers. Stage 1 samples the bottom plates when TOP falls and steps by 25 mV for each unit of its DAC. The amplifier gives G times the residue when RST is low. Stage 2 holds its sample as charge on C_T = 48 + 1.35·TRIM units, and one LSB2 is 0.8 V / C_T. Both comparators take an offset. The model also counts protocol hazards: a stage-2 DAC switch on the edge where SAMP falls, a TRIM change followed by a decision on the same held sample, UP and DN high together, a stage-2 DAC active while SAMP is high, and a window in which stage 2 follows the reset amplifier for less than one cycle (6.2 ns) before RST falls.
+`tests/logic/stage_model.sv` is an ideal two-stage model in real numbers. Stage 1 samples the bottom plates when TOP falls and steps by 25 mV for each unit of its DAC. The amplifier gives G times the residue when RST is low. Stage 2 holds its sample as charge on C_T = 48 + 1.35·TRIM units, and one LSB2 is 0.8 V / C_T. Both comparators take an offset. Its ports are those of the real-number model `noarc_model` (PD and AMP_CMFB are unused), and `step_lsb2(code)` gives one LSB1 at stage 2 in LSB2, G·C_T/16, at a trim code.
+
+`tests/logic/protocol_monitor.sv` is placed beside the model in every bench, so it watches the real model too. It counts protocol hazards: a stage-2 DAC switch on the edge where SAMP falls, a TRIM change followed by a decision on the same held sample, UP and DN high together, a stage-2 DAC active while SAMP is high, and a window in which stage 2 follows the reset amplifier for less than one cycle (6.2 ns) before RST falls. A bench clears the count with `monitor.clear()`.
 
 `tests/logic/search_tb.sv` runs the controller around the model:
 
@@ -77,13 +79,43 @@ Start the deck with RST_N low or PD high for at least one rising edge. Icarus se
 - 861 search cases, G from 6.0 to 10.0 in steps of 0.1 by a stage-2 offset from -0.5 to +0.5 LSB2 in steps of 0.05. Each wakes the controller from PD, reads the TEST = 01 and 10 codes and requires 31 ≤ c+ - c- ≤ 33, a step G·C_T/16 within 0.85 LSB2 of 32 at the selected code, and no hazard.
 - 950 conversion cases at G = 6, 7, 8, 9 and 10, each calibrated once with the stage-2 offset at -0.45 LSB2 and comparator 1 at +10 mV, and once with +0.45 LSB2 and -10 mV. 33 DC levels span -0.84 V to +0.84 V, and 62 more lie 0.5 mV either side of each first-stage threshold. Each code must be within ±1 of floor(512 + 1024·Vin/1.6 V), clipped to 0..1023.
 
-`tests/logic/reset_tb.sv` checks that no output is unknown in 400 cycles after RST_N rises, that no control moves during 50 cycles of PD high and then of RST_N low with CLK running, that the outputs then hold the reset state, and that a controller with WAKE_CYCLES = 224 at 320 MHz gives its first code between 0.7 and 2 µs after PD falls. It prints `unknown_outputs`, which counts every unknown output sample in every phase (reset, running, PD held, RST_N held) and adds one for every missed check, and vvp then exits non-zero if a check missed. `benches/logic.sh` runs it for the logic_reset row.
+`tests/logic/reset_tb.sv` checks that no output is unknown in 400 cycles after RST_N rises, that no control moves during 50 cycles of PD high and then of RST_N low with CLK running, that the outputs then hold the reset state, and that a controller with WAKE_CYCLES = 224 at 320 MHz gives its first code between 0.7 and 2 µs after PD falls. It prints `unknown_outputs`, which counts every unknown output sample in every phase (reset, running, PD held, RST_N held) and adds one for every missed check, and vvp then exits non-zero if a check missed.
 
 Both benches print a line per miss, `miss: CASE | details`, and close with `N passed, N failed`. `tests/test_search.py` builds and runs them. It fails on a crash, a missing closing line, a count of cases short of the sweep, a failure that no miss line names, a miss whose case is not in its list (`tests/cases/search_misses.txt` or `tests/cases/reset_misses.txt`), and a listed case that now passes. Both lists are empty at present.
 
 ```
 pytest tests/test_search.py
 ```
+
+### Self-checking bench
+
+`tests/logic/logic_tb.sv` runs the controller around the model at 160 MHz and holds it to the tables of Core and control interface (sections Conversion timing, Calibration timing and Test periods), which it carries once as its own expected levels. Its 968 checks are:
+
+| Group | Checks | Rule |
+|---|---|---|
+| Edge timing | 578 | Two wake-ups from PD are recorded at every edge. The first is followed by ten runs with TEST = 00, 00, 01, 01, 10, 10, 11, 11, 00, 00, the second by five with 01, 10, 11, 00, 01. Each period (7 wait, flush, 5 search and every run) gives one check for each of S1_TRACK, S1_TOP, S1_UP/DN, CMP1_CLK, AMP_RST, AMP_CMFB, S2_SAMP, S2_UP/DN, S2_HUP/HDN, CMP2_CLK, DVALID, READY, TRIM and DOUT. The release edges and the hazards of each wake-up are one check each. |
+| Correction | 64 | Forced decisions, every (D1, D2) pair with TEST = 00, and D2 = 0, 1, 15, 16, 31, 47, 48 and 63 by every D1 with TEST = 11. One check for each D1 and TEST. DOUT must equal 32·D1 + D2 - 16 clipped to 0..1023. |
+| Clipping | 8 | Through the model, ±0.84 V and ±0.82 V must read 0 and 1023 exactly, and the centres of codes 0, 1, 1022 and 1023 within ±1. |
+| Test periods | 8 | Forced D2 from 0 to 63 must appear on DOUT, upper bits low, with TEST = 01 and with 10. Through the model, TEST = 01 and 10 must read floor(32 ± step/2) within ±1, and TEST = 11 must read the TEST = 00 code at four levels. |
+| Power-down | 93 | PD rises 1.5 ns after one edge: every cycle of the last wait period, the flush, the third search period (X included) and the first conversion, four cycles of each other search period, and 12 more edges in the first wait period and the runs. |
+| Reset | 12 | RST_N falls in the same way at 12 edges spread over the wake-up and the runs. |
+| Search | 205 | G from 6.0 to 10.0 in steps of 0.1, by five sets of stage-2 comparator offset (0, ±0.45 and +0.3 LSB2) and amplifier offset (0, +2 and -3 mV). TRIM must be an ideal code. |
+
+A level that depends on a decision (the DAC bits, the preset, TRIM and DOUT) is derived from the comparator output that the controller reads at that edge, which the bench takes 50 ps before the edge, because a model comparator can take most of a half cycle to decide. A timing check also fails when a control changes more than once at one edge.
+
+After an interrupt every output must be in its reset state 10 ps later and stay there, without a single change, through the next 12 edges. The next wake-up must raise READY at P1 of the first run period (edge 432 after the release), end on an ideal trim code, and give its first code at P6 of the second run period, within ±1 of the ideal code.
+
+The ideal trim comes from the model's own `step_lsb2`. A trial is rejected when V+ lies more than 32 to 32.5 LSB2 above V-, depending on where V- falls within its half-LSB2 bin. An ideal search therefore ends on the highest code whose step is at most 32 LSB2, or on the code above it if that code's step is at most 32.5 LSB2, and the bench accepts both.
+
+The bench reads its listed misses from the file given by `+misses=` (`tests/cases/logic_misses.txt`), prints `miss: CHECK | details` for each failed check, then `failures = N`, the number of failed checks that are not listed, and closes with `N passed, M failed`. A list that can't be read stops it before the closing line, and a count of checks short of the plan adds to the figure. `benches/logic.sh` builds and runs reset_tb and logic_tb for the logic_reset and logic_bench rows, and exits non-zero when a build fails or a bench ends without its closing line. `tests/test_logic.py` runs logic_tb as `make test` does, with the rules of `tests/test_search.py`, and also holds the figure against the misses that the list does not hold.
+
+```
+pytest tests/test_logic.py
+```
+
+The 14 listed misses are the S2_SAMP checks of every wait period in both wake-ups. The controller holds S2_SAMP high through the wait, so that the stage-2 top plates follow the reset amplifier, while the wait row of Calibration timing has every control other than RST, CMFB and TOP low. Either the controller or that row must change, and the list with it.
+
+To run the bench around `noarc_model`, set `model` in `benches/logic.sh` to `-DNOARC_MODEL model/noarc_model.sv` and add `+params=FILE` with the model's parameter file to the vvp line. The bench then loads the parameters with nominal mismatch and no noise, and runs the search once at the model's own gain (764 checks).
 
 ## Results
 
@@ -94,6 +126,9 @@ pytest tests/test_search.py
 | search_tb, search cases | trim 28 at G = 6.0 down to 2 at G = 10.0, c+ - c- 31 to 32 |
 | search_tb, wake-up | READY after 217 cycles, first code after 238 cycles (1.488 µs) |
 | reset_tb | 6 passed, 0 failed, unknown_outputs 0, first code 1.095 µs after PD at 320 MHz |
+| `sh benches/logic.sh` | reset_tb as above, logic_tb 954 passed and 14 failed (all listed), failures = 0, 51 s for both |
+| logic_tb, search cases | ideal trim 27 to 28 at G = 6.0 down to 2 at G = 10.0, 135 of 205 cases with two ideal codes and 48 of them on the upper one, no miss |
+| `pytest tests/test_search.py tests/test_logic.py` | 4 passed in 86 s |
 | `yosys -p "read_slang rtl/noarc_ctrl.sv; synth -top noarc_ctrl; stat"` | 584 cells, 143 of them flops |
 | same with `read_verilog -defer -sv` | 622 cells, no latches |
 | same with read_slang, then dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80 | 558 cells, 6112 µm² |
@@ -110,6 +145,20 @@ The search bench was also run on patched copies of the controller, outside the p
 | DOUT not clipped | 10 |
 | TEST = 01 driving UP0 as well as DN0 | 861 (hazard) |
 | the 16-cycle search period, window A's SAMP half a cycle before RST falls | 861 (hazard) |
+
+logic_tb was run in the same way on slipped copies. Each raised its figure:
+
+| Slip | failures | Checks that missed |
+|---|---|---|
+| comparator 1 strobed from P7 to N7, its two edges swapped | 154 | CMP1_CLK timing, correction, clipping, and the wake-ups after PD and RST_N |
+| no clip at 1023 | 5 | correction at D1 = 31 with TEST = 00 and 11, +0.82 V and +0.84 V, TEST = 11 at +0.84 V |
+| PD synchronous, through the reset synchroniser | 93 | every PD check |
+| RST_N synchronous | 12 | every RST_N check |
+| TEST = 11 taken as 01 | 52 | timing of the TEST = 11 runs, correction with TEST = 11, TEST = 11 codes |
+| D1 in the upper bits of DOUT in test periods | 9 | DOUT timing of the test runs, forced and model test codes |
+| preset at c- + 32 instead of 32.5 LSB2 | 86 | preset timing, 64 search cases |
+| trial bit kept on the wrong decision | 335 | TRIM timing, every search case, every wake-up after an interrupt |
+| preset switched at P15 with SAMP | 326 | preset timing, hazards in every search and wake-up |
 
 The planted fault `tests/faults/inverted_calibration_decision.patch` keeps the trial bit on the wrong decision. The search bench then reads 97 passed and 1715 failed, and `pytest tests/test_search.py` fails because none of those misses is listed. A copy whose PD input did not reset the controller gave `unknown_outputs = 1` and a failed pytest.
 
@@ -137,4 +186,5 @@ The OpenROAD flow and static timing were not run here.
 | search_tb listed a hazard text for a case with no hazard | The model kept the last hazard text from an earlier case | The testbench clears it at the start of every case |
 | The amplifier's output common mode was 85 mV from VCM at the first search window in the slow_cold converter run, against a few millivolts in the amplifier's own wake-up bench | The first-stage top plates, which are the amplifier's inputs, floated through the wake-up wait, so the CMFB settled around a wrong input level and had only the flush period to recover | TOP is high through the whole wait |
 | The converter read code_step 33 at slow_cold, and the trim code railed at 31 at 320 MHz | Window A's stage 2 joined the reset amplifier only half a cycle before it amplified (SAMP at N0, RST falling at P1), against a whole cycle in conversion, so 20% of the last V+ was still on C_T at slow_cold and calibration measured another gain than conversion sees (design review case C1) | A search period is 17 cycles. The V+ decision takes an extra cycle X, and window A's SAMP rises at P0, one whole cycle before RST falls, with the preset released on the same edge, as in conversion. The stage model flags any window with less than one cycle |
+| vvp crashed with a segmentation fault as logic_tb started to force decisions | An automatic function with an initialised local array, called from always blocks, crashed Icarus 13 | The array is a module variable |
 | search_tb and reset_tb passed whatever they missed | The test only checked that every miss was printed, and reset_tb's figure counted unknowns after release alone (design review case C7) | Misses are named by case and held against listed files in `tests/cases/`, and the reset figure counts every unknown and every missed check |
