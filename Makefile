@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/noarc.toml
 CORNER ?= typical
 
-.PHONY: all tables rtl layout plots test converter review crossings mismatch signoff clean
+.PHONY: all tables rtl layout plots test converter model agreement linearity datasheet-plots review crossings mismatch signoff clean
 
 all: rtl
 
@@ -42,6 +42,26 @@ test: rtl
 converter: rtl
 	signoff sim -j 1 --out build/converter $(CONFIG) converter --corner $(CORNER)
 	@grep -rh "^table: " build/converter --include=*.log | sed "s/^table: //" | column -t
+
+# real-number model at one corner: block runs, then SNDR and wake-up
+model: rtl
+	signoff sim -j 1 --out build/model $(CONFIG) model --corner $(CORNER)
+
+# transistor converter against the model at six DC levels, typical
+agreement: rtl
+	signoff sim -j 1 --out build/agreement $(CONFIG) agreement --corner typical
+
+# model DNL and INL from a sine histogram, kept in runs/linearity.txt
+linearity:
+	mkdir -p runs
+	cd model && $(PYTHON) linearity.py ../tests/cases/model_typical.parameters ../runs/linearity.txt
+
+# datasheet curves from the sign-off run's model and agreement benches (needs matplotlib)
+RUN := build/signoff/noarc/spec
+datasheet-plots:
+	cd model && $(PYTHON) plots.py spectrum ../$(RUN)/model/typical/sine.record ../doc/model_spectrum.png "model bench, typical, $(RUN_NAME)"
+	cd model && $(PYTHON) plots.py search ../$(RUN)/model/typical/sine.trace ../doc/model_search.png "model bench, typical, $(RUN_NAME)"
+	cd model && $(PYTHON) plots.py code_error ../$(RUN)/agreement/typical/command.log ../doc/code_error.png "agreement bench, typical, $(RUN_NAME)"
 
 # block benches at the crossings, and the converter at the two lowest-gain ones
 crossings: rtl

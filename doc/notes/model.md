@@ -1,0 +1,51 @@
+# Real-number model
+
+`model/noarc_model.sv` holds one module for each analog block, in real numbers, and runs with the real controller `rtl/noarc_ctrl.sv` in Icarus. `model/parameters.py` runs the blocks at the corner in force through the sign-off header and netlist, so the comparator and the amplifier are their extracted layouts, and writes the model's parameters. `model/bench.py` drives the `model` and `agreement` benches, and `model/metrics.py` computes the figures. Nothing in the model is fitted to a wanted result. Every number comes from a block run, from the kit, or from the fixed values listed below.
+
+## Blocks and their equations
+
+| Block | Module | Equation |
+|---|---|---|
+| Bias | `noarc_bias_model` | The current rises as a ramp from power-down release and reaches its final value at the measured start-up time. A bias that did not start in its bench stays off. |
+| Sampling | `noarc_sampling_model` | At the falling edge of TOP the sample is x + a2 x² + b2 x r + a3 x³ + b3 x² r + noise, with r the input's rate scaled by the fit frequency. With TRACK low the input is shorted and x is 0. |
+| First-stage DAC | `noarc_cdac1_model` | Residue TOPN - TOPP = α (sample - Σ 0.4 V (UPk - DNk)(wPk + wNk)), where w is a bit's share of its side's capacitance, drawn unit by unit. |
+| Comparators | `noarc_comparator_model` | At the rising clock the output becomes (input + offset + noise > 0) after decision_ns + regeneration_ns · ln(1 mV / \|input\|). A late decision leaves the last one in place, as the set-reset latch does. |
+| Residue amplifier | `noarc_resamp_model` | At the stage-2 sampling instant the output is A h (1 - exp(-t/τ)) (x - c x³/X²) + μ v_last + noise, with x the residue plus offset, t the time since RST fell, c the compression measured at input X, μ the memory and h the headroom. |
+| CMFB | in `noarc_resamp_model` | gain = gm/ID (VDDA - output common mode), so h = bias level × (1 - ε), where ε is the common-mode error as a share of VDDA - VCM. ε is 1 in power-down and shrinks by the sense capacitors' share at each refresh while the bias runs. |
+| Second-stage DAC | `noarc_cdac2_model` | The sample is held as charge on C_T(TRIM), so a trim change scales it. The top-plate difference is v - 0.8 V Σ (UPk - DNk) Ck / C_T, with each unit and trim unit drawn. |
+
+τ is the time constant that gives the measured window gain at the end of the 18.75 ns window, -18.75 ns / ln(1 - window_gain / gain). It is taken at trim code 31, the heaviest load, so the model settles a little slower than the circuit at lower codes.
+
+## Parameters
+
+| Parameter | Source |
+|---|---|
+| Bias start-up time | `bias` bench |
+| Sampling noise | `.noise` of the first stage in the track phase (`model/decks/sampling_noise.sp`), charge on the DAC over its capacitance. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. |
+| Sampling distortion | 64 samples of a coherent 4.84 MHz sine at -1 dBFS through the bootstrap and the first-stage DAC (`model/decks/sampling_distortion.sp`), fitted to second- and third-order terms in the input and its rate |
+| Sampling residual | the rms error of the held samples that the fit leaves, added to the model as noise |
+| α | `cdac1_step` bench |
+| Unit capacitor mismatch | the kit's MIM mismatch coefficient over the square root of the unit's area, read at the corner |
+| Decision and regeneration time | `comparator` bench at 1 mV, and again at 10 mV |
+| Amplifier gain, window gain, compression, memory | `resamp_step` bench |
+| Amplifier noise | `.noise` in the amplify phase at the stage-2 top plates (`model/decks/amplifier_noise.sp`), also an estimate. The run fails unless the poly load resistors contribute noise. |
+| CMFB share | sense over sense plus held capacitors in the amplifier's netlist |
+| C_T at code 0 and its step | `cdac2_ct` bench |
+
+Three values are not rerun in the model bench, because they need many mismatch samples or a noise analysis that ngspice does not have. The comparator offset sigma is 2.82 mV (`comparator_offset`, 40 samples at typical, extracted, CI run at e6e7517). The amplifier offset sigma is 2.34 mV (20 seeds at typical on the schematic, run outside CI, see the amplifier note). The comparator input noise is the plan's ceiling of 0.5 mV rms and is not measured.
+
+## Benches
+
+The `model` bench runs the blocks, then one Icarus run that powers up with a DC input of 0.249 V held through power-down and calibration and converts 32 codes, then converts a coherent sine of 1995 cycles in 4096 samples (4.8706 MHz) at -1 dBFS. The first mismatch draw and the first noise sequence are fixed seeds. The wake-up time runs from power-down release to the first code after which every code of the wake-up record lies within 2 LSB of the ideal code 671. The input is 1 mV from a first-stage threshold, so the residue is near its largest and a wrong trim shows. A wake-up with no valid code prints the whole record plus 100 µs. The bench also prints SFDR, THD and the trim code.
+
+The `agreement` bench runs the transistor converter deck at typical, reads its six input levels at their sampling instants, and converts the same levels with the model, without mismatch and noise, because the transistor run has neither. It prints the largest code difference.
+
+The controller's `logic` bench runs around this model too, with the parameters at typical in `tests/cases/model_typical.parameters`, which `model/parameters.py` wrote in a model bench run.
+
+## Results
+
+## Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The held samples of the sampling record keep an error of about 0.4 mV rms that no second- or third-order term fits, with a slow beat near bins 29 to 32 | not found. Holding the amplifier on the top plates in reset with its refresh on, and dropping four warm-up samples, took it from 0.52 to 0.40 mV rms at typical. A run at a quarter of the time step moved single samples by up to 0.35 mV, so part of it may be the simulator's. | The model adds the remaining error as noise, rather than leaving it out. |
