@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/noarc.toml
 CORNER ?= typical
 
-.PHONY: all tables rtl layout plots test converter model agreement linearity datasheet-plots review crossings mismatch signoff clean
+.PHONY: all tables rtl layout plots test converter model agreement linearity flow datasheet-plots review crossings mismatch signoff clean
 
 all: rtl
 
@@ -42,6 +42,10 @@ test: rtl
 converter: rtl
 	signoff sim -j 1 --out build/converter $(CONFIG) converter --corner $(CORNER)
 	@grep -rh "^table: " build/converter --include=*.log | sed "s/^table: //" | column -t
+
+# controller through the stock OpenROAD flow, in build/flow
+flow:
+	sh flow/run.sh
 
 # real-number model at one corner: block runs, then SNDR and wake-up
 model: rtl

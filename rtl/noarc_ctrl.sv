@@ -205,6 +205,8 @@ module noarc_ctrl #(
   logic                  last_trial;
   logic [4:0]            stage1_code_next;
   logic [6:0]            stage2_code_next;
+  logic [6:0]            stage2_if_low;
+  logic [6:0]            stage2_if_high;
 
   assign last_trial = trial[0];
 
@@ -243,13 +245,20 @@ module noarc_ctrl #(
     if (kind_next == CONVERT && cycle_next >= 4'd7 && cycle_next <= 4'd11)
       stage1_code_next[4'd11 - cycle_next] = CMP1;
 
-    // Capture stage 2 decisions
-    stage2_code_next = stage2_code;
-    if (is_run(previous_next) && cycle_next <= 4'd5)
-      stage2_code_next[4'd6 - cycle_next] = CMP2;
-    if (kind_next == SEARCH && cycle_next >= 4'd5 && cycle_next <= 4'd11)
-      stage2_code_next[4'd11 - cycle_next] = CMP2;
+    // Capture stage 2 decisions, for either value of CMP2
+    stage2_if_low  = stage2_code;
+    stage2_if_high = stage2_code;
+    if (is_run(previous_next) && cycle_next <= 4'd5) begin
+      stage2_if_low[4'd6 - cycle_next]  = 1'b0;
+      stage2_if_high[4'd6 - cycle_next] = 1'b1;
+    end
+    if (kind_next == SEARCH && cycle_next >= 4'd5 && cycle_next <= 4'd11) begin
+      stage2_if_low[4'd11 - cycle_next]  = 1'b0;
+      stage2_if_high[4'd11 - cycle_next] = 1'b1;
+    end
   end
+
+  assign stage2_code_next = CMP2 ? stage2_if_high : stage2_if_low;
 
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n) begin
@@ -287,11 +296,20 @@ module noarc_ctrl #(
 
   // Trim register. It changes only on the falling edge that takes the last
   // decision of the previous period, and stage 2 samples again only after
-  // it, so TRIM never moves while stage 2 still needs a held sample.
+  // it, so TRIM never moves while stage 2 still needs a held sample. Its
+  // enable is registered on the rising edge before, because decoding it from
+  // the state took longer than the half cycle at the slow corner.
+  logic trim_load;
+
+  always_ff @(posedge CLK or negedge rst_n) begin
+    if (!rst_n) trim_load <= 1'b0;
+    else        trim_load <= cycle_next == 4'd0 && (extra_next || kind_next != SEARCH);
+  end
+
   always_ff @(negedge CLK or negedge rst_n) begin
     if (!rst_n)
       TRIM <= '0;
-    else if (cycle == 4'd0 && (extra || kind != SEARCH))
+    else if (trim_load)
       TRIM <= (TRIM & ~(CMP2 ? resolve : 5'b00000)) | trial;
   end
 
@@ -344,18 +362,31 @@ module noarc_ctrl #(
   logic [28:0] late_part;
   logic [28:0] controls;
 
-  assign early_levels = control_levels(cycle_next, 1'b0, extra_next, kind_next, previous_next,
-                                       upcoming_next, stage1_code_next, stage2_code_next);
-  assign late_levels  = control_levels(cycle_next, 1'b1, extra_next, kind_next, previous_next,
-                                       upcoming_next, stage1_code_next, stage2_code_next);
+  // Decode both outcomes of CMP2 and pick one last, because the comparator's
+  // decision arrives late in its half cycle
+  logic [28:0] early_if_low, early_if_high, late_if_low, late_if_high;
 
+  assign early_if_low  = control_levels(cycle_next, 1'b0, extra_next, kind_next, previous_next,
+                                        upcoming_next, stage1_code_next, stage2_if_low);
+  assign early_if_high = control_levels(cycle_next, 1'b0, extra_next, kind_next, previous_next,
+                                        upcoming_next, stage1_code_next, stage2_if_high);
+  assign late_if_low   = control_levels(cycle_next, 1'b1, extra_next, kind_next, previous_next,
+                                        upcoming_next, stage1_code_next, stage2_if_low);
+  assign late_if_high  = control_levels(cycle_next, 1'b1, extra_next, kind_next, previous_next,
+                                        upcoming_next, stage1_code_next, stage2_if_high);
+  assign early_levels = CMP2 ? early_if_high : early_if_low;
+  assign late_levels  = CMP2 ? late_if_high : late_if_low;
+
+  // The flops hold the levels relative to the reset levels, so that every
+  // one clears to zero. A flop that sets to one was the slowest path at the
+  // slow corner.
   always_ff @(posedge CLK or negedge rst_n) begin
     if (!rst_n) begin
-      rise_part <= RESET_LEVELS;
-      late_part <= RESET_LEVELS;
+      rise_part <= '0;
+      late_part <= '0;
     end else begin
-      rise_part <= early_levels ^ fall_part;
-      late_part <= late_levels;
+      rise_part <= early_levels ^ RESET_LEVELS ^ fall_part;
+      late_part <= late_levels ^ RESET_LEVELS;
     end
   end
 
@@ -364,7 +395,7 @@ module noarc_ctrl #(
     else        fall_part <= late_part ^ rise_part;
   end
 
-  assign controls = rise_part ^ fall_part;
+  assign controls = rise_part ^ fall_part ^ RESET_LEVELS;
 
   assign S1_TRACK = controls[TRACK];
   assign S1_TOP   = controls[TOP];
