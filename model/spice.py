@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERRORS = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|doAnalyses:", re.MULTILINE)
+ERRORS = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", re.MULTILINE)
 
 
 class RunError(RuntimeError):

@@ -255,3 +255,9 @@ def test_project_includes_are_inlined(tmp_path, monkeypatch):
     assert lines == ["title", "R1 a b 1k", f"echo {tmp_path}", ".include /kit/models.spice"]
     with pytest.raises(spice.RunError):
         spice.expand(".include $ROOT/benches/missing.inc\n")
+
+
+def test_errors_are_told_from_a_stop():
+    assert spice.ERRORS.search("doAnalyses: pause requested\ntran simulation interrupted\n") is None
+    assert spice.ERRORS.search("Error: measure  tready  when(WHEN) : out of interval\n")
+    assert spice.ERRORS.search("doAnalyses: TRAN:  Timestep too small; time = 4.2e-07\n")
