@@ -46,8 +46,9 @@ come. A second reading of the plan found cases S1 and S2.
        covers G from 6.0 to 10.0 within codes 2 to 29.
      - The converter bench prints the selected trim code (expected 1 to 30).
        The ``cdac2_ct`` bench gives C_T of 47.9 units at code 0 and a step of
-       1.35 units, so G from 6.0 to 10.0 maps onto codes 3 to 28. The run at
-       the lowest-gain crossing (ss, 85 C, 1.71 V) is still to come.
+       1.35 units, so G from 6.0 to 10.0 maps onto codes 3 to 28. At the two
+       lowest-gain crossings (ss and ff, 85 C, 1.71 V) the converter selected
+       trim code 18 (``runs/crossings.txt``).
    * - R4
      - Resolving V- only to a whole LSB2 and ending a binary search one step
        low puts the calibrated step between 30.3 and 32.0 LSB2, so the
@@ -91,7 +92,13 @@ come. A second reading of the plan found cases S1 and S2.
      - medium
      - The wait is at least 700 ns at the clock in use (112 cycles at
        160 MHz, 224 at 320 MHz).
-     - The model and its planted slow-bias fault are still to come.
+     - The model bench's bias follows the start-up time of the ``bias`` bench
+       at the corner, and a bias that did not start there stays off. The
+       planted fault ``bias_startup_pullup_off`` ties the start-up pull-up's
+       gate to VDDA, so the bias never starts. The model then calibrates to
+       trim code 31 with no valid code, and ``wakeup`` reads 104.6 µs at
+       typical (``signoff sim`` of the model bench on a patched copy,
+       2026-12-21). CI reruns that fault at every corner.
    * - R8
      - Five whole-core transients, the model runs, 40 mismatch samples and a
        fault rerun at three corners take 36 to 60 minutes of CI on 8 cores.
@@ -111,7 +118,14 @@ come. A second reading of the plan found cases S1 and S2.
      - The model bench will run the bootstrap and CDAC1 on a short coherent
        record at 4.87 MHz, -1 dBFS, at every corner and feed the measured
        distortion into the model.
-     - Still to come with the model, listed in ``signoff/pending``.
+     - The model bench runs the bootstrap and CDAC1 on 64 samples of a
+       coherent 4.84 MHz sine at -1 dBFS at every corner, fits second- and
+       third-order terms in the input and its rate, and feeds them into the
+       model, with the error that the fit leaves added as noise. HD3 is
+       -66.9 dBc at typical. A copy whose boot capacitor was cut from
+       16 µm × 16 µm to 4 µm × 4 µm gave HD3 of -31.6 dBc and a model SNDR
+       of 30.6 dB at typical (``signoff sim`` of the model bench on that
+       copy, 2026-12-21), so a sagging boosted gate reaches the SNDR row.
    * - S2
      - The plan left the controller's behaviour with PD high undefined. A
        controller that keeps sequencing toggles the strobes and switch

@@ -44,6 +44,29 @@ The controller's `logic` bench runs around this model too, with the parameters a
 
 ## Results
 
+The figures come from `signoff sim signoff/noarc.toml model --corner CORNER` at commit b432e15 on 2026-12-21, one run a corner, with the comparator and the amplifier extracted. Each run took 6 to 10 minutes on the shared machine, most of it in the `resamp_step` and sampling records, which run side by side.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SNDR at 4.87 MHz, -1 dBFS (dB) | 56.99 | 57.70 | 57.03 |
+| SFDR (dB) | 65.8 | 66.2 | 65.6 |
+| THD (dB) | -65.3 | -65.8 | -65.3 |
+| Wake-up (µs) | 1.49 | 1.49 | 1.49 |
+| Trim code | 13 | 12 | 16 |
+| Sampling HD3 (dBc) | -66.9 | -66.9 | -65.8 |
+| Sampling noise, estimated from .noise (µV rms) | 106 | 87 | 127 |
+| Amplifier noise at the stage-2 top plates, estimated from .noise (µV rms) | 627 | 532 | 724 |
+| Share of that noise from the poly loads | 0.19 | 0.19 | 0.20 |
+| Bias start-up (ns) | 62 | 75 | 50 |
+
+The third harmonic of the sampling sets the SFDR, and the sampling record's unexplained error costs about 2 dB of SNDR (59.3 dB at typical without it). The model calibrates two to four trim codes above the transistor converter (10, 9 and 12), so its inter-stage gain is 4 to 6% below the circuit's. This is listed in `signoff/pending`.
+
+`make linearity` gave DNL from -0.30 to +0.53 LSB and INL from -0.61 to +0.54 LSB at typical with no missing code (`runs/linearity.txt`).
+
+Two circuit slips were planted in copies and run through the model bench at typical. With the bias start-up pull-up's gate on VDDA (the `bias_startup_pullup_off` fault) the bias never starts, the trim rails at 31, no code is valid and `wakeup_us` reads 104.6. With the bootstrap capacitor cut to 4 µm × 4 µm the sampling HD3 rose to -31.6 dBc and SNDR fell to 30.6 dB.
+
+The tests in `tests/test_model_metrics.py` were each seen to fail on a slip planted in a scratch copy: the sign of the ideal code, SNDR taken as 20 log, the 2 LSB band edge, the wake-up time scale, a record without its end, HD2 twice too large, the capacitor edge growth left out, the CMFB share inverted, INL scaled by half and DNL without its offset.
+
 ## Failures met
 
 | Failure | Cause | Fix |
