@@ -42,3 +42,5 @@ The amplifier's power-down current is read in the same run, because this testben
 - A transient with the trapezoidal rule showed the supply current creeping by 3 µA for microseconds after PD fell, though every node voltage was still. The current came from the bulk terminals of the PMOS devices whose gates had switched, and it vanished with Gear integration and in the DC operating point. Both bias testbenches and the amplifier step testbench therefore set `method=gear`.
 - Once the amplifier was drawn, `startup_ns` read the whole run at every corner, though VBN held within 0.14 mV. The PD line in the amplifier ran between its CMFB and CMFBB lines, and each CMFB edge moved PD by up to 67 mV. The start-up device's 4.2 µm² gate turned that into supply current spikes of 1.9 times the bias current, 0.3 ns long, which crossed the 2% band every cycle. The PD line was moved away from the clock lines (now 42 mV), and the testbench now averages the supply current over whole CMFB periods, in which the spikes cancel.
 - The constant-gm core gives a current that follows absolute temperature over R, while the loads need (VDDA - VCM)/R. At ff, 85 C, 1.71 V with the resistors low the bias gives 1.33 times the nominal current, outside the 30% band, so `startup_ns` reads the whole run at that crossing though the bias has started. The amplifier's tail no longer depends on it, because the load replica sets the refresh level, but the case is listed in `signoff/pending`.
+- A test of the start-up measure fed it a 3% bump with ripple peaks on the refresh period's edges, and the bump read as 1.7%, inside the 2% band. ngspice's `meas avg` leaves out the part of its window before its first and after its last time point. The band now takes the integral over each period divided by the period, which reads 62.3 ns at typical as before (`signoff sim signoff/noarc.toml bias --corner typical`, 2026-12-21).
+- The model's wake-up figure follows `startup_ns` at each corner. A bias outside 30% of its nominal current, which this bench reads as never started, stays off in the model, so a start-up that fails spoils the calibration there (the `bias_startup_pullup_off` fault).

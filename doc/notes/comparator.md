@@ -81,4 +81,5 @@ While the comparator decides, its input gate capacitance is about twice the rese
 | With 2 × 10 µm × 0.15 µm a side, the offset sigma was 4.85 mV over 12 samples against 2.7 mV expected from the area. | The kit multiplies the threshold mismatch by 1.45 at L = 0.15 µm, and the n-channel latch at 4 µm × 0.15 µm added 1.5 mV. | Input pair at L = 0.5 µm with 2 × 5 µm a side, n-channel latch at L = 0.3 µm. The sigma is 2.76 mV over 40 samples. |
 | Every bench stopped with a timestep fault at a clock edge (time 7.25 ns, step 2.5e-24 s). | ngspice's pulse and pwl sources fail at their corners when they drive p-channel gates of the kit (pfet_01v8_hvt in the clock buffer, pfet_01v8 in the cell). A maximum step of 10 ps avoided it in short runs, not in the 632 ns offset run. | The benches make the clock as a tanh of a sine, with 50 ps edges and no breakpoints. |
 | The first decision of the decision-time bench saw 0 mV. | The operating point set both plates to VCM through their holding resistors, whatever their bottom plates held. | Each holding resistor goes to VCM plus its own bottom-plate drive. |
+| The decision-time bench printed `decision_ns` of 1e9 when a decision edge was missing, and the figure would have read as a number. | Its netlist `.meas` computed the worst decision from a failed measure. | The measures moved into `benches/measure/comparator.inc` on the control side, which stops the run with an error when an edge is missing, and `tests/test_measures.py` feeds it a missing edge. |
 | The offset run gave a wrong figure (4.2 mV against 4.7 mV) with a 50 ps maximum step. | The step was too coarse for the decisions near the threshold. | The offset run uses a 25 ps maximum step. It agrees with a 10 ps step to within 0.001 mV and takes half the time. |

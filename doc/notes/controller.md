@@ -113,9 +113,9 @@ The bench reads its listed misses from the file given by `+misses=` (`tests/case
 pytest tests/test_logic.py
 ```
 
-The 14 listed misses are the S2_SAMP checks of every wait period in both wake-ups. The controller holds S2_SAMP high through the wait, so that the stage-2 top plates follow the reset amplifier, while the wait row of Calibration timing has every control other than RST, CMFB and TOP low. Either the controller or that row must change, and the list with it.
+The bench first listed 14 misses, the S2_SAMP checks of every wait period in both wake-ups. The controller holds S2_SAMP high through the wait and the flush, so that the stage-2 top plates follow the reset amplifier, while the wait row of Calibration timing had every control other than RST, CMFB and TOP low. The row was wrong and now says SAMP is high, the bench expects it, and the list is empty.
 
-To run the bench around `noarc_model`, set `model` in `benches/logic.sh` to `-DNOARC_MODEL model/noarc_model.sv` and add `+params=FILE` with the model's parameter file to the vvp line. The bench then loads the parameters with nominal mismatch and no noise, and runs the search once at the model's own gain (764 checks).
+`benches/logic.sh` runs the bench around `noarc_model` (`-DNOARC_MODEL model/noarc_model.sv`), with the model's typical parameters from `tests/cases/model_typical.parameters`, nominal mismatch and no noise. It then runs the search once at the model's own gain (764 checks). `tests/test_logic.py` runs it around the ideal stage model, whose gain it sweeps (968 checks).
 
 ## Results
 
@@ -126,7 +126,8 @@ To run the bench around `noarc_model`, set `model` in `benches/logic.sh` to `-DN
 | search_tb, search cases | trim 28 at G = 6.0 down to 2 at G = 10.0, c+ - c- 31 to 32 |
 | search_tb, wake-up | READY after 217 cycles, first code after 238 cycles (1.488 µs) |
 | reset_tb | 6 passed, 0 failed, unknown_outputs 0, first code 1.095 µs after PD at 320 MHz |
-| `sh benches/logic.sh` | reset_tb as above, logic_tb 954 passed and 14 failed (all listed), failures = 0, 51 s for both |
+| `sh benches/logic.sh` around the stage model | reset_tb as above, logic_tb 954 passed and 14 failed (all listed), failures = 0, 51 s for both |
+| `sh benches/logic.sh` around `noarc_model`, after the timing table was mended (2026-12-21) | logic_tb 764 passed, 0 failed, failures = 0 |
 | logic_tb, search cases | ideal trim 27 to 28 at G = 6.0 down to 2 at G = 10.0, 135 of 205 cases with two ideal codes and 48 of them on the upper one, no miss |
 | `pytest tests/test_search.py tests/test_logic.py` | 4 passed in 86 s |
 | `yosys -p "read_slang rtl/noarc_ctrl.sv; synth -top noarc_ctrl; stat"` | 584 cells, 143 of them flops |
