@@ -23,12 +23,19 @@ FIXED = {
     "comparator_noise_v": (0.5e-3, "the plan's ceiling for comparator input noise, not measured"),
 }
 
-# Sampling distortion record: 31 cycles in 64 samples, after 4 samples that warm the bootstrap
-RECORD_SAMPLES = 64
-RECORD_CYCLES = 31
-WARMUP_SAMPLES = 4
+# Sampling distortion record, as its deck sets it
 SAMPLE_PERIOD = 100e-9
-AMPLITUDE = 0.713
+
+
+def record_settings():
+    text = (DECKS / "sampling_distortion.sp").read_text()
+    match = re.search(r"^\.param periods=(\d+) cycles=(\d+) amplitude=([\d.]+) warmup=(\d+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise RuntimeError("sampling_distortion.sp: no record settings")
+    return int(match.group(1)), int(match.group(2)), float(match.group(3)), int(match.group(4))
+
+
+RECORD_SAMPLES, RECORD_CYCLES, AMPLITUDE, WARMUP_SAMPLES = record_settings()
 
 # start-up time that stands for a bias that never started
 NEVER_NS = 1.0e6
