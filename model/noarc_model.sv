@@ -49,7 +49,7 @@ module noarc_sampling_model (
   real frequency_hz = 1.0e6;
   real phase = 0.0;
 
-  // measured distortion: error = a2 x^2 + b2 x r + a3 x^3 + b3 x^2 r, with r = x' / (2 pi f_fit)
+  // measured distortion: error = a2 x^2 + b2 x r + a3 x r^2 + b3 x^2 r, with r = x' / (2 pi f_fit)
   real a2 = 0.0, b2 = 0.0, a3 = 0.0, b3 = 0.0;
   real fit_frequency_hz = 4.84375e6;
   real noise_v = 0.0;
@@ -74,7 +74,7 @@ module noarc_sampling_model (
     real x, r;
     x = S1_TRACK ? input_at($realtime) : 0.0;
     r = S1_TRACK ? rate_at($realtime) : 0.0;
-    sampled = x + a2 * x * x + b2 * x * r + a3 * x * x * x + b3 * x * x * r
+    sampled = x + a2 * x * x + b2 * x * r + a3 * x * r * r + b3 * x * x * r
               + noise_v * noise.gauss() + residual_v * noise.gauss();
   end
 endmodule

@@ -110,7 +110,7 @@ def cmfb_share(netlist, growth_um):
 
 
 def fit_distortion(log):
-    """Fit the held samples to the input and its rate, with second and third order terms."""
+    """Fit the held samples to the input x and its rate r, with second- and third-order terms."""
     rows = [line.split() for line in log.splitlines() if line.startswith("sample ")]
     if len(rows) != RECORD_SAMPLES + WARMUP_SAMPLES:
         raise spice.RunError(f"sampling_distortion: {len(rows)} samples, {RECORD_SAMPLES + WARMUP_SAMPLES} expected")
@@ -120,7 +120,10 @@ def fit_distortion(log):
     omega = 2 * math.pi * RECORD_CYCLES / (RECORD_SAMPLES * SAMPLE_PERIOD)
     x = AMPLITUDE * np.sin(omega * times)
     rate = AMPLITUDE * np.cos(omega * times)
-    columns = [np.ones_like(x), x, rate, x * x, x * rate, x ** 3, x * x * rate]
+    # At one frequency an in-phase cubic can't tell x^3 from x r^2. The converter's
+    # DC codes show no such compression at +-0.79 V, so the fit takes x r^2, which
+    # vanishes at DC.
+    columns = [np.ones_like(x), x, rate, x * x, x * rate, x * rate * rate, x * x * rate]
     coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), held, rcond=None)
     gain = coefficients[1]
     residual = held - np.column_stack(columns) @ coefficients

@@ -143,7 +143,8 @@ def distortion_log(a2, a3, gain=0.87, skip=parameters.WARMUP_SAMPLES):
     for k in range(parameters.RECORD_SAMPLES + skip):
         time = 134.5e-9 + k * parameters.SAMPLE_PERIOD
         x = parameters.AMPLITUDE * math.sin(omega * time)
-        held = gain * (x + a2 * x * x + a3 * x ** 3)
+        rate = parameters.AMPLITUDE * math.cos(omega * time)
+        held = gain * (x + a2 * x * x + a3 * x * rate * rate)
         lines.append(f"sample {k + 1} {time:.6e} {x:.6f} {held:.9f}")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,6 @@
 * noarc bootstrapped sampling of a coherent sine into the first-stage DAC
 
-.param periods=64 cycles=31 amplitude=0.713 warmup=4
+.param periods=64 cycles=31 amplitude=0.713 warmup=40
 .param fsig={cycles/(periods*100n)}
 
 * supplies and references through their source impedance
@@ -21,8 +21,9 @@ RIP INP_S VINP 50
 RIN INN_S VINN 50
 
 * conversion timing at 160 MHz from P0 of each period: TOP high from N15 to N5,
-* TRACK high from N15 to P6, every bit at VCM; the first sample is taken at 134.375 ns,
-* and the first four only warm the bootstrap capacitors
+* TRACK high from N15 to P6, every bit at VCM; the first sample is taken at 134.375 ns
+* The first 40 samples are dropped, because the sampled gain still drifts by about 0.1%
+* over the first few microseconds after the bias starts.
 VTOP TOP_S 0 PULSE(0 {vddd} 96.875n 50p 50p 37.45n 100n)
 VTRK TRK_S 0 PULSE(0 {vddd} 96.875n 50p 50p 40.575n 100n)
 XBTOP TOP_S 0 0 VDDD VDDD TOP sky130_fd_sc_hd__buf_2
@@ -42,7 +43,7 @@ CLAN AON 0 250f
 .control
 set num_threads=1
 save v(topp) v(topn) v(vinp) v(vinn) v(top) v(vddd)
-tran 20p 6.9u 0 100p
+tran 20p 10.5u 0 100p
 
 * each sample: its instant, the input there, and the held top-plate difference 55 ns later
 let vhalf = v(vddd)/2
@@ -50,7 +51,7 @@ meas tran half find vhalf at=1u
 let held = v(topn) - v(topp)
 let input = v(vinp) - v(vinn)
 let k = 1
-repeat 68
+repeat 104
   meas tran tsample when v(top)=half fall=$&k
   let tread = tsample + 55n
   meas tran vsample find input at=tsample

@@ -7,7 +7,7 @@
 | Block | Module | Equation |
 |---|---|---|
 | Bias | `noarc_bias_model` | The current rises as a ramp from power-down release and reaches its final value at the measured start-up time. A bias that did not start in its bench stays off. |
-| Sampling | `noarc_sampling_model` | At the falling edge of TOP the sample is x + a2 x² + b2 x r + a3 x³ + b3 x² r + noise, with r the input's rate scaled by the fit frequency. With TRACK low the input is shorted and x is 0. |
+| Sampling | `noarc_sampling_model` | At the falling edge of TOP the sample is x + a2 x² + b2 x r + a3 x r² + b3 x² r + noise, with r the input's rate scaled by the fit frequency, so every term but a2 vanishes at DC. With TRACK low the input is shorted and x is 0. |
 | First-stage DAC | `noarc_cdac1_model` | Residue TOPN - TOPP = α (sample - Σ 0.4 V (UPk - DNk)(wPk + wNk)), where w is a bit's share of its side's capacitance, drawn unit by unit. |
 | Comparators | `noarc_comparator_model` | At the rising clock the output becomes (input + offset + noise > 0) after decision_ns + regeneration_ns · ln(1 mV / \|input\|). A late decision leaves the last one in place, as the set-reset latch does. |
 | Residue amplifier | `noarc_resamp_model` | At the stage-2 sampling instant the output is A h (1 - exp(-t/τ)) (x - c x³/X²) + μ v_last + noise, with x the residue plus offset, t the time since RST fell, c the compression measured at input X, μ the memory and h the headroom. |
