@@ -61,7 +61,8 @@ linearity:
 	cd model && $(PYTHON) linearity.py ../tests/cases/model_typical.parameters ../runs/linearity.txt
 
 # datasheet curves from the sign-off run's model and agreement benches (needs matplotlib)
-RUN := build/signoff/noarc/spec
+RUN ?= build/signoff/noarc/spec
+RUN_NAME ?= sign-off run in $(RUN)
 datasheet-plots:
 	cd model && $(PYTHON) plots.py spectrum ../$(RUN)/model/typical/sine.record ../doc/model_spectrum.png "model bench, typical, $(RUN_NAME)"
 	cd model && $(PYTHON) plots.py search ../$(RUN)/model/typical/sine.trace ../doc/model_search.png "model bench, typical, $(RUN_NAME)"

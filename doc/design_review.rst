@@ -98,7 +98,8 @@ come. A second reading of the plan found cases S1 and S2.
        gate to VDDA, so the bias never starts. The model then calibrates to
        trim code 31 with no valid code, and ``wakeup`` reads 104.6 µs at
        typical (``signoff sim`` of the model bench on a patched copy,
-       2026-12-21). CI reruns that fault at every corner.
+       2026-12-21), and CI caught it at all three corners (CI run at
+       commit ae73291).
    * - R8
      - Five whole-core transients, the model runs, 40 mismatch samples and a
        fault rerun at three corners take 36 to 60 minutes of CI on 8 cores.
@@ -122,7 +123,7 @@ come. A second reading of the plan found cases S1 and S2.
        coherent 4.84 MHz sine at -1 dBFS at every corner, fits second- and
        third-order terms in the input and its rate, and feeds them into the
        model, with the error that the fit leaves added as noise. HD3 is
-       -66.9 dBc at typical. A copy whose boot capacitor was cut from
+       -66.4 dBc at typical (model bench at commit 3d0e5c9). A copy whose boot capacitor was cut from
        16 µm × 16 µm to 4 µm × 4 µm gave HD3 of -31.6 dBc and a model SNDR
        of 30.6 dB at typical (``signoff sim`` of the model bench on that
        copy, 2026-12-21), so a sagging boosted gate reaches the SNDR row.

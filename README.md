@@ -37,21 +37,21 @@ noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for 
 | Wake-up, power-down release to first valid code (µs) | ≤ 2 | 1.49 | 1.49 | 1.49 | model | B |
 | Power-down VDDA current (µA) | ≤ 2 | | | 1.06 | transistors | A |
 | VDDA power at 10 MS/s (mW) | ≤ 1.0 | 0.441 | | | transistors | A |
-| SNDR at 4.87 MHz, -1 dBFS (dB) | ≥ 55 | 57.0 | 57.7 | 57.0 | model | B |
-| Model against transistors at six DC levels (LSB) | ≤ 1 | 1 | | | model and transistors | D |
+| SNDR at 4.87 MHz, -1 dBFS (dB) | ≥ 55 | 59.1 | 58.1 | 58.5 | model | B |
+| Model against transistors at six DC levels (LSB) | ≤ 1 | 0 | | | model and transistors | D |
 | Worst code error at six DC levels (LSB) | ≤ 2 typical, ≤ 3 | 0 | 0 | 1 | transistors | A |
 | CMFB phase margin (deg) | ≥ 60 | 109 | 117 | 112 | extracted amplifier | A |
 | Bias start-up (ns) | ≤ 500 | 62 | 75 | 50 | schematic bias, extracted amplifier as load | A |
-| Controller failed checks around the model | 0 | 0 | | | logic simulation | E |
-| Controller flow violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 0.154, 0.094 | | | stock OpenROAD flow, sky130hd | F |
-| SNDR at typical, stretch (dB) | ≥ 58 | 57.0 | | | model | B |
+| Controller failed checks around the model | 0 | 0 | | | logic simulation | A |
+| Controller flow violations, setup and hold slack (ns) | 0, ≥ 0, ≥ 0 | 0, 0.154, 0.094 | | | stock OpenROAD flow, sky130hd | A |
+| SNDR at typical, stretch (dB) | ≥ 58 | 59.1 | | | model | B |
 | Worst code error at 20 MS/s, stretch (LSB) | ≤ 2 | 1 | | | transistors | A |
 
-- A: `signoff run signoff/noarc.toml` in CI in a fresh clone of commit e6e7517 on 2026-12-21 at 01:50 UTC. The analog circuit has not changed since; the controller changed only in its timing structure, and its benches pass.
-- B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit b432e15 on 2026-12-21, one run a corner.
-- D: the `agreement` bench at typical on 2026-12-21 (commit c59f3de).
-- E: `sh benches/logic.sh` at commit c59f3de.
-- F: `sh flow/run.sh` on 2026-12-21 (commit bd07241).
+- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit ae73291 on 2026-12-21, 05:34 to 06:27 UTC. Every row of the configuration was met there, with the model at 57.0 dB SNDR at typical before its sampling record was lengthened (B).
+- B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit 3d0e5c9 on 2026-12-21, one run a corner.
+- D: `signoff sim signoff/noarc.toml agreement --corner typical` at commit 3d0e5c9 on 2026-12-21.
+
+Run A took 53 minutes on 8 cores (3179 s), over the 30-minute aim. The rows took 34 minutes, most of it in the converter and agreement benches, and the planted faults 15 minutes, because the wake-up fault reruns the model bench at all three corners. The run ended with SIGNOFF FAIL only because the patch of the planted controller fault no longer applied after the controller's timing change. The patch is mended, and its test was seen to fail on it again.
 
 Transistor figures simulate the comparator and the amplifier from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model with the real controller, whose parameters come from block runs at the same corner through the same netlists, with noise estimated from .noise.
 

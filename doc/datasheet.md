@@ -1,6 +1,6 @@
 # noarc datasheet
 
-noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for the column readout of an imaging sensor. It powers down between frames, and at every wake-up it trims its inter-stage gain by a binary search before it gives its first code. At typical it converts a 4.87 MHz input at -1 dBFS with 57.0 dB SNDR (model) from 0.47 mW, and gives its first valid code 1.49 µs after power-down release.
+noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for the column readout of an imaging sensor. It powers down between frames, and at every wake-up it trims its inter-stage gain by a binary search before it gives its first code. At typical it converts a 4.87 MHz input at -1 dBFS with 59.1 dB SNDR (model) from 0.47 mW, and gives its first valid code 1.49 µs after power-down release.
 
 ## Features
 
@@ -82,42 +82,43 @@ Each figure is the worst or every value over the three corners: typical (tt, 1.8
 | Wake-up, power-down release to first valid code (µs) | ≤ 2 | 1.49 | 1.49 | 1.49 | model | B |
 | Power-down VDDA current (µA) | ≤ 2 | | | 1.06 | transistors | A |
 | VDDA power at 10 MS/s (mW) | ≤ 1.0 | 0.441 | | | transistors | A, C |
-| SNDR at 4.87 MHz, -1 dBFS (dB) | ≥ 55 | 57.0 | 57.7 | 57.0 | model | B |
-| Model against transistors at six DC levels (LSB) | ≤ 1 | 1 | | | model and transistors | D |
+| SNDR at 4.87 MHz, -1 dBFS (dB) | ≥ 55 | 59.1 | 58.1 | 58.5 | model | B |
+| Model against transistors at six DC levels (LSB) | ≤ 1 | 0 | | | model and transistors | D |
 | Worst code error at six DC levels (LSB) | ≤ 2 typical, ≤ 3 | 0 | 0 | 1 | transistors | A |
 | CMFB phase margin (deg) | ≥ 60 | 109 | 117 | 112 | extracted amplifier | A |
 | Bias start-up (ns) | ≤ 500 | 62 | 75 | 50 | schematic bias, extracted amplifier as load | A |
-| SNDR at typical, stretch (dB) | ≥ 58 | 57.0 | | | model | B |
+| SNDR at typical, stretch (dB) | ≥ 58 | 59.1 | | | model | B |
 | Worst code error at 20 MS/s, stretch (LSB) | ≤ 2 | 1 | | | transistors | A |
 
 | Figure | typical | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|
-| SFDR at 4.87 MHz, -1 dBFS (dB) | 65.8 | 66.2 | 65.6 | model | B |
-| THD at 4.87 MHz, -1 dBFS (dB) | -65.3 | -65.8 | -65.3 | model | B |
+| SFDR at 4.87 MHz, -1 dBFS (dB) | 65.7 | 64.1 | 65.5 | model | B |
+| THD at 4.87 MHz, -1 dBFS (dB) | -65.3 | -63.9 | -65.1 | model | B |
 | Trim code after calibration, transistors | 10 | 9 | 12 | transistors | A |
-| Trim code after calibration, model | 13 | 12 | 16 | model | B |
+| Trim code after calibration, model | 12 | 12 | 16 | model | B |
 | Codes at the six DC levels, transistors | 6, 256, 473, 640, 865, 1017 | | | transistors | D |
-| Codes at the six DC levels, model | 7, 256, 473, 640, 864, 1016 | | | model | D |
-| Sampling HD3, bootstrap and first-stage DAC (dBc) | -66.9 | -66.9 | -65.8 | schematic | B |
+| Codes at the six DC levels, model | 6, 256, 473, 640, 865, 1017 | | | model | D |
+| Sampling HD3, bootstrap and first-stage DAC (dBc) | -66.4 | -65.6 | -67.2 | schematic | B |
+| Sampling error left by the fit, taken as noise (µV rms) | 94 | 216 | 142 | schematic | B |
 | Sampling noise, differential rms (µV), estimated from .noise | 106 | 87 | 127 | schematic | B |
 | Amplifier noise at the stage-2 top plates (µV rms), estimated from .noise | 627 | 532 | 724 | extracted amplifier | B |
-| Controller failed checks around the model | 0 | | | logic simulation | E |
-| Controller flow violations, setup and hold slack (ns) | 0, 0.154, 0.094 | | | stock OpenROAD flow, sky130hd | F |
+| Controller failed checks around the model | 0 | | | logic simulation | A, E |
+| Controller flow violations, setup and hold slack (ns) | 0, 0.154, 0.094 | | | stock OpenROAD flow, sky130hd | A, F |
 
 The runs are:
 
-- A: `signoff run signoff/noarc.toml` in CI in a fresh clone of commit e6e7517 on 2026-12-21 at 01:50 UTC. The analog circuit has not changed since. The controller changed only in its timing structure, and its benches pass.
-- B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit b432e15 on 2026-12-21, one run a corner.
+- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit ae73291 on 2026-12-21, 05:34 to 06:27 UTC.
+- B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit 3d0e5c9 on 2026-12-21, one run a corner.
 - C: `signoff sim signoff/noarc.toml converter --corner typical` on 2026-12-21 for the supply breakdown, with the same circuit as A.
-- D: the `agreement` bench at typical on 2026-12-21 (commit c59f3de).
-- E: `sh benches/logic.sh` at commit c59f3de.
-- F: `sh flow/run.sh` on 2026-12-21 (commit bd07241).
+- D: `signoff sim signoff/noarc.toml agreement --corner typical` at commit 3d0e5c9 on 2026-12-21.
+- E: `sh benches/logic.sh` at commit c59f3de, and run A.
+- F: `sh flow/run.sh` on 2026-12-21 (commit bd07241), and run A.
 
-The SNDR, SFDR and THD figures include the noise estimated from .noise, the first fixed mismatch draw of every unit capacitor and offset, and a sampling error of about 0.4 mV rms that the fit of the sampling record leaves unexplained, which the model adds as noise (`doc/notes/model.md`). Without that error the model gave 59.3 dB at typical.
+The SNDR, SFDR and THD figures include the noise estimated from .noise, the first fixed mismatch draw of every unit capacitor and offset, and the part of the sampling record's error that its fit leaves, which the model adds as noise (`doc/notes/model.md`). Run A judged the same rows on the model before the sampling record was lengthened, and read 57.0 dB at typical, because a drift at the record's start was then taken as noise.
 
 ## Power
 
-At typical and 10 MS/s (runs A and C, transistors):
+At typical and 10 MS/s (runs A and C, transistors, with the block split from run B):
 
 | Supply or block | Power (µW) |
 |---|---|
@@ -132,7 +133,7 @@ At typical and 10 MS/s (runs A and C, transistors):
 
 At 20 MS/s and 320 MHz the converter draws 514 µW from VDDA, 50 µW from VDDD and 13 µW from the references (run C). The block split comes from the `resamp_step`, `bias` and `comparator` benches at typical inside run B. The controller's own logic power is not included, because it runs in Icarus and not on transistors.
 
-With the model's SNDR at typical, the Walden figure of merit P / (2^ENOB fs) is 82 fJ per conversion step, and the Schreier figure of merit SNDR + 10 log10(fs / 2 / P) is 157.2 dB, both from the total of 474 µW.
+With the model's SNDR at typical, the Walden figure of merit P / (2^ENOB fs) is 64 fJ per conversion step, and the Schreier figure of merit SNDR + 10 log10(fs / 2 / P) is 159.3 dB, both from the SNDR at -1 dBFS and the total of 474 µW.
 
 ## Offset and gain error over mismatch
 
@@ -152,11 +153,11 @@ The calibration holds between wake-ups, so the inter-stage gain drifts with supp
 
 | Figure | Value |
 |---|---|
-| DNL | -0.30 to +0.53 LSB |
-| INL, end-point fit | -0.61 to +0.54 LSB |
+| DNL | -0.28 to +0.18 LSB |
+| INL, end-point fit | -0.29 to +0.25 LSB |
 | Missing codes | none |
 
-The record holds 65,536 conversions of 127 cycles with the first mismatch draw and noise sequence, at the typical parameters in `tests/cases/model_typical.parameters` (model, 2026-12-21).
+The record holds 65,536 conversions of 127 cycles with the first mismatch draw and noise sequence, at the typical parameters in `tests/cases/model_typical.parameters`, which run B wrote (model, 2026-12-21).
 
 ## Plots
 
@@ -177,8 +178,7 @@ The record holds 65,536 conversions of 127 cycles with the first mismatch draw a
 Everything not met yet is listed in `signoff/pending` with its best figure. In short:
 
 - The model calibrates two to four trim codes above the transistor converter, so its inter-stage gain is 4 to 6% below the circuit's.
-- The sampling HD3 is -66 to -67 dBc against the -70 dBc aim of the bootstrap, and 0.40 mV rms of the sampled error is not explained by the fit and is taken as noise.
-- SNDR at typical is 57.0 dB against the 58 dB stretch row.
+- The sampling HD3 is -65.6 to -67.2 dBc against the -70 dBc aim of the bootstrap, and it sets the SFDR.
 - The controller misses setup at 320 MHz by 2.83 ns at the kit's slow corner, and the trim code reaches its rail at 320 MHz at ss, 85 C, 1.71 V, so the 20 MS/s mode is not closed.
 - The amplifier misses its block aims for offset (2.34 mV sigma against 2 mV), compression (up to 1.62% against 1%) and settling (6.1 ns at slow_cold against 4 ns), and the calibration absorbs each of them.
 - Two of five mismatch seeds have an offset of about 3 LSB.

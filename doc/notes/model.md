@@ -44,26 +44,27 @@ The controller's `logic` bench runs around this model too, with the parameters a
 
 ## Results
 
-The figures come from `signoff sim signoff/noarc.toml model --corner CORNER` at commit b432e15 on 2026-12-21, one run a corner, with the comparator and the amplifier extracted. Each run took 6 to 10 minutes on the shared machine, most of it in the `resamp_step` and sampling records, which run side by side.
+The figures come from `signoff sim signoff/noarc.toml model --corner CORNER` at commit 3d0e5c9 on 2026-12-21, one run a corner, with the comparator and the amplifier extracted. Each run took 10 to 13 minutes on the shared machine, most of it in the sampling record and the `resamp_step` bench, which run side by side.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SNDR at 4.87 MHz, -1 dBFS (dB) | 56.99 | 57.70 | 57.03 |
-| SFDR (dB) | 65.8 | 66.2 | 65.6 |
-| THD (dB) | -65.3 | -65.8 | -65.3 |
+| SNDR at 4.87 MHz, -1 dBFS (dB) | 59.11 | 58.12 | 58.51 |
+| SFDR (dB) | 65.7 | 64.1 | 65.5 |
+| THD (dB) | -65.3 | -63.9 | -65.1 |
 | Wake-up (µs) | 1.49 | 1.49 | 1.49 |
-| Trim code | 13 | 12 | 16 |
-| Sampling HD3 (dBc) | -66.9 | -66.9 | -65.8 |
+| Trim code | 12 | 12 | 16 |
+| Sampling HD3 (dBc) | -66.4 | -65.6 | -67.2 |
+| Sampling error left by the fit (µV rms) | 94 | 216 | 142 |
 | Sampling noise, estimated from .noise (µV rms) | 106 | 87 | 127 |
 | Amplifier noise at the stage-2 top plates, estimated from .noise (µV rms) | 627 | 532 | 724 |
 | Share of that noise from the poly loads | 0.19 | 0.19 | 0.20 |
 | Bias start-up (ns) | 62 | 75 | 50 |
 
-The third harmonic of the sampling sets the SFDR, and the sampling record's unexplained error costs about 2 dB of SNDR (59.3 dB at typical without it). The model calibrates two to four trim codes above the transistor converter (10, 9 and 12), so its inter-stage gain is 4 to 6% below the circuit's. This is listed in `signoff/pending`.
+The third harmonic of the sampling sets the SFDR. The model calibrates two to four trim codes above the transistor converter (10, 9 and 12), so its inter-stage gain is 4 to 6% below the circuit's. The settling at trim code 31, which the model takes, accounts for 0.7% of it, and the rest is not found. This is listed in `signoff/pending`.
 
-`make linearity` gave DNL from -0.30 to +0.53 LSB and INL from -0.61 to +0.54 LSB at typical with no missing code (`runs/linearity.txt`).
+`make linearity` gave DNL from -0.28 to +0.18 LSB and INL from -0.29 to +0.25 LSB at typical with no missing code (`runs/linearity.txt`, with the parameters of the typical run above).
 
-Two circuit slips were planted in copies and run through the model bench at typical. With the bias start-up pull-up's gate on VDDA (the `bias_startup_pullup_off` fault) the bias never starts, the trim rails at 31, no code is valid and `wakeup_us` reads 104.6. With the bootstrap capacitor cut to 4 µm × 4 µm the sampling HD3 rose to -31.6 dBc and SNDR fell to 30.6 dB.
+Two circuit slips were planted in copies and run through the model bench at typical. With the bias start-up pull-up's gate on VDDA (the `bias_startup_pullup_off` fault) the bias never starts, the trim rails at 31, no code is valid and `wakeup_us` reads 104.6. With the bootstrap capacitor cut to 4 µm × 4 µm the sampling HD3 rose to -31.6 dBc and SNDR fell to 30.6 dB. Both ran at commit c59f3de, with the shorter sampling record.
 
 The tests in `tests/test_model_metrics.py` were each seen to fail on a slip planted in a scratch copy: the sign of the ideal code, SNDR taken as 20 log, the 2 LSB band edge, the wake-up time scale, a record without its end, HD2 twice too large, the capacitor edge growth left out, the CMFB share inverted, INL scaled by half and DNL without its offset.
 
@@ -71,4 +72,5 @@ The tests in `tests/test_model_metrics.py` were each seen to fail on a slip plan
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The held samples of the sampling record keep an error of about 0.4 mV rms that no second- or third-order term fits, with a slow beat near bins 29 to 32 | not found. Holding the amplifier on the top plates in reset with its refresh on, and dropping four warm-up samples, took it from 0.52 to 0.40 mV rms at typical. A run at a quarter of the time step moved single samples by up to 0.35 mV, so part of it may be the simulator's. | The model adds the remaining error as noise, rather than leaving it out. |
+| The held samples of the sampling record kept 0.39 mV rms that no second- or third-order term fitted, with a slow beat near bins 29 to 32. | The sampled gain drifted by about 0.1% over the first few microseconds after the bias started, so the record was not stationary. A run at half the time step gave the same error, and a drift term in time took it to 0.08 mV. | The record drops its first 40 samples, and the error left is 0.09 mV rms at typical. The model still adds it as noise. |
+| The model gave 1016 at +0.79 V, one code below the transistor converter. | The fit took the in-phase cubic of the sampling as a static x³ term, which the model then applied to DC inputs too. At one frequency x³ and x r² differ only by a linear term, and the converter's DC codes show no such compression. | The in-phase cubic is fitted as x r², which vanishes at DC. |
