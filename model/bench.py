@@ -22,7 +22,7 @@ AMPLITUDE_DBFS = -1.0
 FIRST_MISMATCH_SEED = 1
 FIRST_NOISE_SEED = 1
 
-# The converter deck's third code of each level is the one it converted
+# The model holds each DC level for three codes, and the third is sampled well after the change
 LEVEL_TAKE = 2
 
 
