@@ -47,11 +47,11 @@ noarc is a 10-bit, 10 MS/s two-stage pipelined-SAR ADC hard macro on SKY130 for 
 | SNDR at typical, stretch (dB) | ≥ 58 | 59.1 | | | model | B |
 | Worst code error at 20 MS/s, stretch (LSB) | ≤ 2 | 1 | | | transistors | A |
 
-- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit ae73291 on 2026-12-21, 05:34 to 06:27 UTC. Every row of the configuration was met there, with the model at 57.0 dB SNDR at typical before its sampling record was lengthened (B).
+- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit fa8a4b9 on 2026-12-21, 06:49 to 07:45 UTC. Every row, stretch rows included, was met, every planted fault was caught, and all three configurations ended SIGNOFF PASS. Its model figures are the same as B's and D's.
 - B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit 3d0e5c9 on 2026-12-21, one run a corner.
 - D: `signoff sim signoff/noarc.toml agreement --corner typical` at commit 3d0e5c9 on 2026-12-21.
 
-Run A took 53 minutes on 8 cores (3179 s), over the 30-minute aim. The rows took 34 minutes, most of it in the converter and agreement benches, and the planted faults 15 minutes, because the wake-up fault reruns the model bench at all three corners. The run ended with SIGNOFF FAIL only because the patch of the planted controller fault no longer applied after the controller's timing change. The patch is mended, and its test was seen to fail on it again.
+Run A took 55 minutes on 8 cores (3318 s), over the 30-minute aim. The rows took 34 minutes, most of it in the converter and agreement benches, and the planted faults 18 minutes, because the wake-up fault reruns the model bench at all three corners.
 
 Transistor figures simulate the comparator and the amplifier from their extracted layouts (capacitance only) and the other blocks from their schematics with estimated wire loads. Model figures come from the real-number model with the real controller, whose parameters come from block runs at the same corner through the same netlists, with noise estimated from .noise.
 

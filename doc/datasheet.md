@@ -107,14 +107,14 @@ Each figure is the worst or every value over the three corners: typical (tt, 1.8
 
 The runs are:
 
-- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit ae73291 on 2026-12-21, 05:34 to 06:27 UTC.
+- A: `signoff run signoff/noarc.toml` in CI (`.ci/run`) in a fresh clone of commit fa8a4b9 on 2026-12-21, 06:49 to 07:45 UTC, which ended SIGNOFF PASS. Its model and agreement figures are the same as those of B and D.
 - B: `signoff sim signoff/noarc.toml model --corner CORNER` at commit 3d0e5c9 on 2026-12-21, one run a corner.
 - C: `signoff sim signoff/noarc.toml converter --corner typical` on 2026-12-21 for the supply breakdown, with the same circuit as A.
 - D: `signoff sim signoff/noarc.toml agreement --corner typical` at commit 3d0e5c9 on 2026-12-21.
 - E: `sh benches/logic.sh` at commit c59f3de, and run A.
 - F: `sh flow/run.sh` on 2026-12-21 (commit bd07241), and run A.
 
-The SNDR, SFDR and THD figures include the noise estimated from .noise, the first fixed mismatch draw of every unit capacitor and offset, and the part of the sampling record's error that its fit leaves, which the model adds as noise (`doc/notes/model.md`). Run A judged the same rows on the model before the sampling record was lengthened, and read 57.0 dB at typical, because a drift at the record's start was then taken as noise.
+The SNDR, SFDR and THD figures include the noise estimated from .noise, the first fixed mismatch draw of every unit capacitor and offset, and the part of the sampling record's error that its fit leaves, which the model adds as noise (`doc/notes/model.md`). An earlier CI run (commit ae73291) read 57.0 dB at typical, before the sampling record was lengthened, because a drift at the record's start was then taken as noise.
 
 ## Power
 
