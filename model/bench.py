@@ -45,12 +45,18 @@ def simulate(binary, folder, name, arguments):
     return metrics.read_record(record)
 
 
-def model_bench(setup):
-    folder = setup["SIGNOFF_DIR"]
+def measured_parameters(setup):
+    """Run the blocks at this corner and write the model's parameter file."""
     values, extras = parameters.measure(setup)
-    parameter_file = folder / "model.parameters"
+    parameter_file = setup["SIGNOFF_DIR"] / "model.parameters"
     parameters.write(values, parameter_file)
     parameters.report(values, extras)
+    return parameter_file
+
+
+def model_bench(setup):
+    folder = setup["SIGNOFF_DIR"]
+    parameter_file = measured_parameters(setup)
 
     binary = build(folder)
     header, codes, _ = simulate(binary, folder, "sine", [
@@ -94,10 +100,7 @@ def converter_levels(setup):
 
 def agreement_bench(setup):
     folder = setup["SIGNOFF_DIR"]
-    values, extras = parameters.measure(setup)
-    parameter_file = folder / "model.parameters"
-    parameters.write(values, parameter_file)
-    parameters.report(values, extras)
+    parameter_file = measured_parameters(setup)
 
     levels, transistor_trim = converter_levels(setup)
     level_file = folder / "levels.txt"

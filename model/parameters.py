@@ -37,8 +37,9 @@ def record_settings():
 
 RECORD_SAMPLES, RECORD_CYCLES, AMPLITUDE, WARMUP_SAMPLES = record_settings()
 
-# start-up time that stands for a bias that never started
+# start-up time that stands for a bias that never started, and the bias bench's line for it
 NEVER_NS = 1.0e6
+BIAS_NOT_STARTED = "bias current outside 30% of nominal"
 
 
 def deck(path):
@@ -140,6 +141,11 @@ def fit_distortion(log):
     }
 
 
+def bias_started(log):
+    """False where the bias bench found its current outside its start-up band, and read the whole run."""
+    return BIAS_NOT_STARTED not in log
+
+
 def measure(setup):
     """Run every block at this corner and derive the model's parameters."""
     spice.kit_cells(setup["SIGNOFF_DIR"] / "blocks")
@@ -187,9 +193,8 @@ def measure(setup):
     distortion = fit_distortion(results["sampling_distortion"][1])
     sampling_noise = get("sampling_noise", "sampling_noise_uv") * 1e-6
 
-    # a bias outside 30% of its nominal current never started in its bench
     startup = get("bias", "startup_ns")
-    started = abs(get("bias", "nominal_ratio") - 1) <= 0.3
+    started = bias_started(results["bias"][1])
     if not started:
         print("the bias did not start in its bench; the model's bias stays off")
         startup = NEVER_NS

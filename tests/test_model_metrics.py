@@ -262,3 +262,11 @@ def test_errors_are_told_from_a_stop():
     assert spice.ERRORS.search("doAnalyses: pause requested\ntran simulation interrupted\n") is None
     assert spice.ERRORS.search("Error: measure  tready  when(WHEN) : out of interval\n")
     assert spice.ERRORS.search("doAnalyses: TRAN:  Timestep too small; time = 4.2e-07\n")
+
+
+def test_bias_start_is_read_from_its_bench():
+    started = "startup_ns = 62.3\n"
+    failed = "bias current outside 30% of nominal\nstartup_ns = 999.8\n"
+    assert parameters.bias_started(started)
+    assert not parameters.bias_started(failed)
+    assert parameters.BIAS_NOT_STARTED in (ROOT / "benches" / "measure" / "bias.inc").read_text()
